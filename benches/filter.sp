@@ -1,0 +1,54 @@
+* brisktank filter: tail-drain current reaching the pair's sources at 2f0, with and without the tail filter
+.param ibias=50u
+
+* SOURCES
+* Both copies share the supply and the control pins. Band code 4, Vctrl 0.6 V.
+vsupply vdd 0 {vdd}
+ven en_drive 0 {vdd}
+ren en_drive en 1k
+vb2 b2_drive 0 {vdd}
+rb2 b2_drive b2 1k
+vb1 b1_drive 0 0
+rb1 b1_drive b1 1k
+vb0 b0_drive 0 0
+rb0 b0_drive b0 1k
+vtune vctrl_drive 0 0.6
+rtune vctrl_drive vctrl 10k
+ctune vctrl 0 10p
+
+* WITH THE FILTER
+ireference_f vdd ibias_f {ibias}
+rreference_f vdd ibias_f 1meg
+Xbias_f vdd 0 en ibias_f nbias_f tail_f vco_bias
+Xfilter_f tail_f common_f 0 vco_tailfilter
+Xcore_f vdd 0 tankp_f tankn_f common_f vctrl b2 b1 b0 vco_core
+Xbuffer_f vdd 0 nbias_f tankp_f tankn_f outp_f outn_f vco_buffer
+Xltank_f tankp_f tankn_f vdd ind_tank
+XCWt_f tail_f 0 cparasitic c=15f
+cloadp_f outp_f 0 30f
+cloadn_f outn_f 0 30f
+iinject_f 0 tail_f dc 0 ac 1
+rinject_f tail_f 0 1meg
+
+* REFERENCE
+* The tail drain is tied to common, with neither the tail inductor nor the bypass. The common node keeps its own capacitor.
+ireference_r vdd ibias_r {ibias}
+rreference_r vdd ibias_r 1meg
+Xbias_r vdd 0 en ibias_r nbias_r common_r vco_bias
+XCc_r common_r 0 cap_cmim w=5u l=5u
+Xcore_r vdd 0 tankp_r tankn_r common_r vctrl b2 b1 b0 vco_core
+Xbuffer_r vdd 0 nbias_r tankp_r tankn_r outp_r outn_r vco_buffer
+Xltank_r tankp_r tankn_r vdd ind_tank
+XCWt_r common_r 0 cparasitic c=15f
+cloadp_r outp_r 0 30f
+cloadn_r outn_r 0 30f
+iinject_r 0 common_r dc 0 ac 1
+rinject_r common_r 0 1meg
+
+* The pair's sources load common alike in both copies, so the ratio of the common-node voltages is the ratio of the currents into them.
+.control
+ac lin 35 4.8g 4.97g
+let loss = db(v(common_r)) - db(v(common_f))
+meas ac atten_db min loss from=4.8g to=4.97g
+.endc
+.end

@@ -1,0 +1,84 @@
+import numpy as np
+
+from brisktank.waves import MeasureError
+
+
+def _trace(x, y):
+    if np.iscomplexobj(x) or np.iscomplexobj(y):
+        raise MeasureError("a trace must be real")
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape:
+        raise MeasureError(f"trace shapes {x.shape} and {y.shape} differ or are not 1-D")
+    if len(x) < 2:
+        raise MeasureError(f"{len(x)} points, need at least 2")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("trace holds nan or inf")
+    if np.any(np.diff(x) <= 0):
+        raise MeasureError("trace scale is not strictly increasing")
+    return x, y
+
+
+def _check_periods(periods):
+    if int(periods) != periods or periods < 1:
+        raise MeasureError(f"periods must be a positive whole number, not {periods}")
+    return int(periods)
+
+
+def rising_crossings(t, v):
+    t, v = _trace(t, v)
+    index = np.flatnonzero((v[:-1] < 0) & (v[1:] >= 0))
+    t0, t1 = t[index], t[index + 1]
+    v0, v1 = v[index], v[index + 1]
+    return t0 - v0 * (t1 - t0) / (v1 - v0)
+
+
+def frequency(t, v, periods=20):
+    periods = _check_periods(periods)
+    crossings = rising_crossings(t, v)
+    if len(crossings) < periods + 1:
+        raise MeasureError(f"{len(crossings)} rising crossings, need {periods + 1}")
+    window = crossings[-periods - 1:]
+    return float(periods / (window[-1] - window[0]))
+
+
+def envelope(t, v):
+    t, v = _trace(t, v)
+    crossings = rising_crossings(t, v)
+    if len(crossings) < 2:
+        raise MeasureError(f"{len(crossings)} rising crossings, no whole period")
+
+    starts = np.searchsorted(t, crossings[:-1], side="left")
+    ends = np.searchsorted(t, crossings[1:], side="right")
+    amp = np.array([(v[a:b].max() - v[a:b].min()) / 2 for a, b in zip(starts, ends)])
+    centres = (crossings[:-1] + crossings[1:]) / 2
+    return centres, amp
+
+
+def amplitude(t, v, periods=20):
+    periods = _check_periods(periods)
+    _, amp = envelope(t, v)
+    if len(amp) < periods:
+        raise MeasureError(f"{len(amp)} whole periods, need {periods}")
+    return float(amp[-periods:].mean())
+
+
+def settling_time(t, v, final, start, fraction=0.9):
+    if not final > 0:
+        raise MeasureError(f"final amplitude {final} is not positive")
+    if not 0 < fraction <= 1:
+        raise MeasureError(f"fraction {fraction} is outside (0, 1]")
+    centres, amp = envelope(t, v)
+
+    low = np.flatnonzero(amp < fraction * final)
+    if len(low) and low[-1] == len(amp) - 1:
+        raise MeasureError(f"never settles: last period at {amp[-1]:.4g} V, needs {fraction * final:.4g} V")
+    first = low[-1] + 1 if len(low) else 0
+    if centres[first] < start:
+        raise MeasureError(f"settled at {centres[first]:.4g} s, before start at {start:.4g} s")
+    return float(centres[first] - start)
+
+
+def worst_step_slope(x, y):
+    x, y = _trace(x, y)
+    return float(np.max(np.abs(np.diff(y) / np.diff(x))))

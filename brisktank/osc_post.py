@@ -1,0 +1,29 @@
+import sys
+
+from brisktank import measure, rig
+from brisktank.waves import column
+
+
+def main():
+    data = rig.table("osc")
+    time, tank = data["time"], column(data, "vtank")
+    if time[-1] < 199e-9:
+        raise measure.MeasureError(f"osc.txt ends at {time[-1]:.4g} s, short of the 200 ns run")
+    frequency = measure.frequency(time, tank)
+    start = measure.rising_crossings(time, tank)[-21]
+    window = time >= start
+    rig.report({
+        "f_ghz": frequency / 1e9,
+        "tank_amp_v": measure.amplitude(time, tank),
+        "buf_amp_v": measure.amplitude(time, column(data, "vout")),
+        "current_ma": column(data, "isupply")[window].mean() * 1e3,
+        "tail_headroom_mv": column(data, "tailroom")[window].min() * 1e3,
+        "sink_headroom_mv": min(column(data, name)[window].min() for name in ("sinkroomp", "sinkroomn")) * 1e3,
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (rig.SimulationError, measure.MeasureError) as error:
+        sys.exit(f"osc: {error}")

@@ -1,0 +1,58 @@
+from brisktank import band, measure, rig
+from brisktank.waves import column
+
+STEP = 4e-12  # a hundredth of a period at 2.5 GHz
+
+# HEADROOM PROBES
+# Vds - Vdsat of the tail and of both buffer sinks, with the kit model's own saturation voltage
+TAIL_VDSAT = "@n.xbias.xmtail.nsg13_lv_nmos[vdss]"
+SINK_VDSAT = ("@n.xbuffer.xmsinkp.nsg13_lv_nmos[vdss]", "@n.xbuffer.xmsinkn.nsg13_lv_nmos[vdss]")
+HEADROOM = [f"let tailroom = v(tail) - v(xbias.tailsource) - {TAIL_VDSAT}",
+            f"let sinkroomp = v(outp) - v(xbuffer.sinksourcep) - {SINK_VDSAT[0]}",
+            f"let sinkroomn = v(outn) - v(xbuffer.sinksourcen) - {SINK_VDSAT[1]}"]
+HEADROOM_NODES = ["tail", "xbias.tailsource", "xbuffer.sinksourcep", "xbuffer.sinksourcen", TAIL_VDSAT, *SINK_VDSAT]
+
+
+def steady(name, code, vctrl, ibias=None, stop=40e-9, kick=0.01, probes=()):
+    """Run the oscillator from a kicked operating point and measure its last 20 periods."""
+    corner = rig.corner()
+    vdd = corner["vdd"]
+    saves = ["tankp", "tankn", "outp", "outn", "vsupply#branch", *HEADROOM_NODES, *probes]
+    body = [rig.flat_top(), rig.sources(vdd, ibias or corner["ibias"], code, vctrl),
+            f".ic v(tankp)={vdd + kick / 2:.6g} v(tankn)={vdd - kick / 2:.6g}",
+            ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves),
+            f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}",
+            "let vtank = v(tankp) - v(tankn)", "let vout = v(outp) - v(outn)", "let isupply = -i(vsupply)", *HEADROOM,
+            f"wrdata {name}.txt vtank vout isupply tailroom sinkroomp sinkroomn {' '.join(probes)}", ".endc"]
+    rig.run(name, "\n".join(body))
+    data = rig.table(name)
+    time, tank = data["time"], column(data, "vtank")
+    crossings = measure.rising_crossings(time, tank)
+    if len(crossings) < 21:
+        raise measure.MeasureError(f"{name}: {len(crossings)} rising crossings, the oscillator did not start")
+    window = time >= crossings[-21]
+    return {"f_hz": measure.frequency(time, tank), "tank_v": measure.amplitude(time, tank),
+            "buffer_v": measure.amplitude(time, column(data, "vout")),
+            "current_a": float(column(data, "isupply")[window].mean()),
+            "tail_headroom_v": float(column(data, "tailroom")[window].min()),
+            "sink_headroom_v": float(min(column(data, name)[window].min() for name in ("sinkroomp", "sinkroomn"))),
+            "data": data, "window": window}
+
+
+class Sweep:
+    """Runs of one bench, kept by code and Vctrl so that the band search and the sweep share them."""
+
+    def __init__(self, prefix, **options):
+        self.prefix, self.options, self.runs = prefix, options, {}
+
+    def __call__(self, code, vctrl):
+        return self.run(code, vctrl)["f_hz"]
+
+    def run(self, code, vctrl):
+        key = (code, round(vctrl, 3))
+        if key not in self.runs:
+            self.runs[key] = steady(f"{self.prefix}_code{code}_{round(vctrl * 1000)}mv", code, vctrl, **self.options)
+        return self.runs[key]
+
+    def choose(self):
+        return band.choose_code(self)

@@ -1,0 +1,111 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from brisktank.waves import MeasureError, read_table
+
+ROOT = Path(__file__).resolve().parent.parent
+TOP = ROOT / "ip" / "vco.sp"
+PORTS = {"vdd": "vdd", "vss": "0", "en": "en", "ibias": "ibias", "vctrl": "vctrl",
+         "b2": "b2", "b1": "b1", "b0": "b0", "outp": "outp", "outn": "outn"}
+ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                    r"unable to open|no such vector|ic on non-existent node|could not find", re.I | re.M)
+
+
+class SimulationError(Exception):
+    pass
+
+
+def setting(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        raise SimulationError(f"SIGNOFF_{name.upper()} is not set: run this bench through signoff")
+    return value
+
+
+def corner():
+    return {"name": setting("corner"), "vdd": float(setting("vdd")), "temp": float(setting("temp")),
+            "ibias": float(setting("ibias"))}
+
+
+def folder():
+    path = Path(setting("dir"))
+    if not path.is_dir():
+        raise SimulationError(f"{path} is not a folder")
+    return path
+
+
+def flat_top():
+    """The body of the top cell with its ports on bench nodes, so that every inner net is a top-level node."""
+    text = TOP.read_text()
+    body = re.search(r"(?ims)^\.subckt\s+vco\s+([^\n]*)\n(.*?)^\.ends", text)
+    if not body:
+        raise SimulationError(f"{TOP} has no .subckt vco")
+    ports = body[1].split()
+    if ports != list(PORTS):
+        raise SimulationError(f"vco ports are {ports}, the benches expect {list(PORTS)}")
+    lines = []
+    for line in body[2].split("\n"):
+        line = re.sub(r"\s\$.*", "", line).strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        positional = [word for word in words[1:] if "=" not in word]
+        nodes, cell = positional[:-1], positional[-1]
+        nodes = [PORTS.get(node, node) for node in nodes]
+        lines.append(" ".join([words[0], *nodes, cell, *[word for word in words[1:] if "=" in word]]))
+    return "\n".join(lines)
+
+
+# BENCH SOURCES
+# Every bench drives the pins through real source impedances with real edges.
+def sources(vdd, ibias, code, vctrl, en_at=None):
+    bits = [(code >> bit) & 1 for bit in (2, 1, 0)]
+    if en_at is None:
+        enable = f"ven en_drive 0 {vdd}"
+    else:
+        enable = f"ven en_drive 0 pwl(0 0 {en_at:.6g} 0 {en_at + 100e-12:.6g} {vdd})"
+    lines = [f"vsupply vdd 0 {vdd}", enable, "ren en_drive en 1k"]
+    for name, bit in zip(("b2", "b1", "b0"), bits):
+        lines += [f"v{name} {name}_drive 0 {bit * vdd}", f"r{name} {name}_drive {name} 1k"]
+    lines += [f"vtune vctrl_drive 0 {vctrl}", "rtune vctrl_drive vctrl 10k", "ctune vctrl 0 10p",
+              f"ireference vdd ibias {ibias:.6g}", "rreference vdd ibias 1meg",
+              "cloadp outp 0 30f", "cloadn outn 0 30f"]
+    return "\n".join(lines)
+
+
+def run(name, body):
+    """Run one deck in the bench's folder with the corner's header and the cells' netlist; return its log."""
+    where = folder()
+    deck = where / f"{name}.sp"
+    deck.write_text("\n".join([f"* brisktank {name}", f".include {setting('header')}",
+                               f".include {setting('netlist')}", body, ".end", ""]))
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=where, capture_output=True, text=True,
+                          env=os.environ | {"OPENBLAS_NUM_THREADS": "1"}, timeout=1800)
+    log = done.stdout + done.stderr
+    (where / f"{name}.log").write_text(log)
+    if done.returncode != 0 or ERRORS.search(log):
+        found = ERRORS.search(log)
+        raise SimulationError(f"{name}: ngspice failed ({found[0] if found else f'exit {done.returncode}'}); see {where / name}.log")
+    return log
+
+
+def table(name):
+    return read_table(folder() / f"{name}.txt")
+
+
+def printed(log, name):
+    """A value that the deck printed as 'name = number'."""
+    found = re.findall(rf"(?im)^\s*{re.escape(name)}\s*=\s*(\S+)", log)
+    if not found:
+        raise MeasureError(f"the log has no line '{name} = number'")
+    try:
+        return float(found[-1])
+    except ValueError:
+        raise MeasureError(f"{name} = {found[-1]} is not a number") from None
+
+
+def report(values):
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")

@@ -1,0 +1,35 @@
+import sys
+
+import numpy as np
+
+from brisktank import measure, rig
+from brisktank.oscillator import Sweep
+
+VCTRL = [round(0.2 + 0.1 * step, 1) for step in range(9)]
+
+
+def main():
+    sweep = Sweep("tune")
+    choice = sweep.choose()
+    runs = [sweep.run(choice.code, vctrl) for vctrl in VCTRL]
+    frequencies = np.array([run["f_hz"] for run in runs])
+    for vctrl, run in zip(VCTRL, runs):
+        print(f"at {vctrl:.1f} V: {run['f_hz'] / 1e9:.5f} GHz, tank {run['tank_v']:.4f} V, buffer {run['buffer_v']:.4f} V")
+    rig.report({
+        "code": choice.code,
+        "f_low_ghz": choice.f_low_hz / 1e9,
+        "f_high_ghz": choice.f_high_hz / 1e9,
+        "low_margin_mhz": choice.low_margin_hz / 1e6,
+        "high_margin_mhz": choice.high_margin_hz / 1e6,
+        "kvco_max_mhz_v": measure.worst_step_slope(np.array(VCTRL), frequencies) / 1e6,
+        "tank_amp_v": min(run["tank_v"] for run in runs),
+        "buf_amp_v": min(run["buffer_v"] for run in runs),
+        "search_runs": choice.evaluations,
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (rig.SimulationError, measure.MeasureError) as error:
+        sys.exit(f"tune: {error}")

@@ -1,0 +1,53 @@
+.subckt vco_bias vdd vss en ibias nbias tail
+
+* REFERENCE
+XMref ibias ibias refsource vss sg13_lv_nmos w=15u l=0.3u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u $ two tail fingers at 50 uA, always on
+XMreplica refsource vdd vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u $ two switch fingers, same drop as XMswitch
+
+* GATE FILTER
+XRfilter ibias gate vss rppd w=0.5u l=400u b=0 $ 200 kohm, corner near 7 kHz
+XCfilter1 gate vss cap_cmim w=70u l=70u $ 14 units, 103 pF against the tail's gate charge
+XCfilter2 gate vss cap_cmim w=70u l=70u $ filter unit
+XCfilter3 gate vss cap_cmim w=70u l=70u $ filter unit
+XCfilter4 gate vss cap_cmim w=70u l=70u $ filter unit
+XCfilter5 gate vss cap_cmim w=70u l=70u $ filter unit
+XCfilter6 gate vss cap_cmim w=70u l=70u $ filter unit
+XCfilter7 gate vss cap_cmim w=70u l=70u $ filter unit
+XCfilter8 gate vss cap_cmim w=70u l=70u $ filter unit
+XCfilter9 gate vss cap_cmim w=70u l=70u $ filter unit
+XCfilter10 gate vss cap_cmim w=70u l=70u $ filter unit
+XCfilter11 gate vss cap_cmim w=70u l=70u $ filter unit
+XCfilter12 gate vss cap_cmim w=70u l=70u $ filter unit
+XCfilter13 gate vss cap_cmim w=70u l=70u $ filter unit
+XCfilter14 gate vss cap_cmim w=70u l=70u $ filter unit
+
+* The tail's channel and overlaps take about 0.25 pC from the filter when en rises.
+* XCcomp gives back a similar charge from a buffered copy of en, so the gate dips by little.
+XCcomp enable gate cap_cmim w=14u l=14u $ 0.3 pF, sized on the enable transient
+
+* TAIL MIRROR
+XMtail tail gate tailsource vss sg13_lv_nmos w=1200u l=0.3u ng=160 as=230.2p ad=228p ps=1276u pd=1261u $ x80, Vdsat 0.12 V at 4 mA
+XMswitch tailsource en vss vss sg13_lv_nmos w=240u l=0.13u ng=160 as=46.05p ad=45.6p ps=304.4u pd=300.8u $ 12 mV at 4 mA
+
+* BUFFER BIAS
+XMleg pgate ibias legsource vss sg13_lv_nmos w=7.5u l=0.3u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u $ one tail finger
+XMlegswitch legsource en vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u $ one switch finger
+XMpdiode pgate pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ long channel for a close 1:1 copy
+XMpout nbias pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ same as XMpdiode
+XMnbias nbias nbias nbiassource vss sg13_lv_nmos w=11u l=0.13u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u $ two sink fingers
+XRnbias nbiassource vss vss rppd w=1u l=13u b=0 $ 13 times the sink resistor, about 0.1 V
+
+* DISABLE
+XMinvp disable en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small load on en
+XMinvn disable en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small load on en
+XMbufp enable disable vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives XCcomp
+XMbufn enable disable vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives XCcomp
+XMpullup pgate en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ turns XMpout off while en is low
+XMpulldown nbias disable vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holds the buffer sinks off while en is low
+
+* WIRE LOADS
+XCwiretail tail vss cparasitic c=10f $ estimate, route to the tail filter
+XCwiregate gate vss cparasitic c=10f $ estimate, across the filter array
+XCwireen en vss cparasitic c=5f $ estimate, switch gate bus
+XCwirenbias nbias vss cparasitic c=10f $ estimate, route to the buffer
+.ends vco_bias

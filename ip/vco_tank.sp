@@ -1,0 +1,53 @@
+.subckt vco_tank vdd vss tankp tankn vctrl b2 b1 b0
+* FIXED CAPACITANCE
+* Two plates in antiparallel keep the bottom-plate load equal on both sides.
+XCfp tankp tankn cap_cmim w=21.1u l=21.1u $ sets the band centre with the bank at code 4
+XCfn tankn tankp cap_cmim w=21.1u l=21.1u $ mirror of XCfp
+
+* VARACTORS
+* Inversion mode, source and drain on vctrl, bulk on vss. Section A has its gate on the tank, at vdd.
+* Section B is coupled through cap_cmim and biased lower, so its C-V step lies about 0.35 V below A's.
+XMvap vctrl tankp vctrl vss sg13_lv_nmos w=68u l=0.5u ng=16 as=14.2p ad=12.92p ps=83.18u pd=74.08u $ section A, half the tuning swing
+XMvan vctrl tankn vctrl vss sg13_lv_nmos w=68u l=0.5u ng=16 as=14.2p ad=12.92p ps=83.18u pd=74.08u $ mirror of XMvap
+XCcp tankp gbp cap_cmim w=32u l=32u $ 1.5 pF, five times section B's largest capacitance
+XCcn tankn gbn cap_cmim w=32u l=32u $ mirror of XCcp
+XMvbp vctrl gbp vctrl vss sg13_lv_nmos w=68u l=0.5u ng=16 as=14.2p ad=12.92p ps=83.18u pd=74.08u $ section B, other half of the swing
+XMvbn vctrl gbn vctrl vss sg13_lv_nmos w=68u l=0.5u ng=16 as=14.2p ad=12.92p ps=83.18u pd=74.08u $ mirror of XMvbp
+
+* SECTION B BIAS
+* The gate feeds are 1 Mohm so that, with about 1.8 pF on each gate, their noise is filtered from 90 kHz up.
+XRd1 vdd vbias vss rppd w=0.5u l=31u b=0 $ 16 kohm, vbias at 0.68 vdd
+XRd2 vbias vss vss rppd w=0.5u l=66u b=0 $ 34 kohm, 24 uA in the divider
+XCd vbias vss cap_cmim w=40u l=40u $ 2.4 pF, filters the divider's noise
+XRgp vbias gbp vss rhigh w=0.5u l=338u b=0 $ 1 Mohm gate feed
+XRgn vbias gbn vss rhigh w=0.5u l=338u b=0 $ mirror of XRgp
+
+* BAND BANK
+* Binary weights as repeated units, 1 adds capacitance
+Xb0 vdd vss tankp tankn b0 vco_bank_unit
+Xb1a vdd vss tankp tankn b1 vco_bank_unit
+Xb1b vdd vss tankp tankn b1 vco_bank_unit
+Xb2a vdd vss tankp tankn b2 vco_bank_unit
+Xb2b vdd vss tankp tankn b2 vco_bank_unit
+Xb2c vdd vss tankp tankn b2 vco_bank_unit
+Xb2d vdd vss tankp tankn b2 vco_bank_unit
+
+* WIRE LOADS
+XCWp tankp vss cparasitic c=12f $ varactor and bank feed, estimated
+XCWn tankn vss cparasitic c=12f $ same as tankp
+XCWv vctrl vss cparasitic c=20f $ vctrl strap under the varactors, estimated
+.ends vco_tank
+
+.subckt vco_bank_unit vdd vss tankp tankn b
+* SWITCHED PAIR
+XCup tankp xp cap_cmim w=9u l=9u $ 123 fF, 62 fF differential with the switch on
+XCun tankn xn cap_cmim w=9u l=9u $ mirror of XCup
+XMs xp b xn vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ about 40 ohm, branch Q 25
+
+* PULL-DOWNS AND PULL-UPS
+* Weak devices, so that their resistance does not load the tank. Off, the plates sit at vdd and the switch junctions stay reverse biased.
+XMdp xp b vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-down, about 100 kohm
+XMdn xn b vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ mirror of XMdp
+XMup xp b vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-up, about 300 kohm
+XMun xn b vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ mirror of XMup
+.ends vco_bank_unit

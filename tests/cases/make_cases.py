@@ -1,0 +1,137 @@
+from pathlib import Path
+
+import numpy as np
+
+# SINES
+F0 = 2.44e9  # Hz
+AMP = 0.56  # V peak differential
+PHASE = 0.7  # rad at t = 0
+COMMON = 1.2  # V, the tank sits at vdd
+OFFSET = 0.05  # V differential
+SKEW = 0.6  # rad of phase added around the falling edge
+PERIODS = 22
+SAMPLES = 100  # a period, roughly
+
+# START-UP
+START = 2e-9  # s, enable
+TAU_EXP = 3e-9  # s
+TAU_LOGISTIC = 0.65e-9  # s
+START_AMP = 1e-3  # V differential at enable
+STARTUP_STOP = 25e-9  # s
+
+# TANK
+R_TANK = 245.0  # ohm
+L_TANK = 2e-9  # H
+C_TANK = 1 / ((2 * np.pi * F0) ** 2 * L_TANK)  # F
+
+
+def header_line(names):
+    return "".join(f" {name:<15s}" for name in names)
+
+
+def format_table(names, columns):
+    header = []
+    fields = []
+    for name, values in zip(names, columns):
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            header += [name, name]
+            fields += [values.real, values.imag]
+        else:
+            header.append(name)
+            fields.append(values)
+    lines = [header_line(header)]
+    lines += ["".join(f"{value: .8e} " for value in row) for row in zip(*fields)]
+    return "\n".join(lines) + "\n"
+
+
+def sampled(f0, periods=PERIODS, samples=SAMPLES):
+    step = round(1 / (f0 * samples), 12)  # whole picoseconds, which do not divide the period
+    return np.arange(0, periods / f0, step)
+
+
+def differential(f0):
+    t = sampled(f0)
+    theta = 2 * np.pi * f0 * t + PHASE
+    return t, COMMON + AMP / 2 * np.sin(theta), COMMON - AMP / 2 * np.sin(theta)
+
+
+def sine_cases():
+    cases = {}
+    for name, f0 in (("sine_1g22.txt", F0 / 2), ("sine_4g88.txt", 2 * F0)):
+        cases[name] = format_table(["time", "v(tankp)", "v(tankn)"], differential(f0))
+
+    t, tankp, tankn = differential(F0)
+    theta = 2 * np.pi * F0 * t + PHASE
+    offset = AMP * np.sin(theta) + OFFSET
+    skew = AMP * np.sin(theta + SKEW * np.sin(theta / 2) ** 2)
+    cases["sine_2g44.txt"] = format_table(["time", "v(tankp)", "v(tankn)", "v(offset)", "v(skew)"],
+                                          [t, tankp, tankn, offset, skew])
+    return cases
+
+
+def startup_cases():
+    t = sampled(F0, periods=STARTUP_STOP * F0, samples=SAMPLES / 2)
+    carrier = np.sin(2 * np.pi * F0 * (t - START) + PHASE)
+
+    grow_exp = np.where(t >= START, AMP * (1 - np.exp(-(t - START) / TAU_EXP)), 0.0)
+    midpoint = START + TAU_LOGISTIC * np.log(AMP / START_AMP - 1)
+    grow_logistic = AMP / (1 + np.exp(-(t - midpoint) / TAU_LOGISTIC))
+    return {"startup.txt": format_table(["time", "v(exp)", "v(logistic)"],
+                                        [t, grow_exp * carrier, grow_logistic * carrier])}
+
+
+def tank_cases():
+    freq = np.arange(1.8e9, 3.2e9 + 1, 5e6)
+    omega = 2 * np.pi * freq
+    z = 1 / (1 / R_TANK + 1 / (1j * omega * L_TANK) + 1j * omega * C_TANK)
+    return {"tank_rlc.txt": format_table(["frequency", "v(tankp,tankn)"], [freq, z])}
+
+
+def garbled_cases():
+    text = format_table(["time", "v(tankp)", "v(tankn)"], differential(F0))
+    header, *lines = text.splitlines(keepends=True)
+    rows = [line.split() for line in lines[:40]]
+
+    def join(rows):
+        return "".join("".join(f"{field:>15s} " for field in row) + "\n" for row in rows)
+
+    not_number = [row[:] for row in rows]
+    not_number[20][1] = not_number[20][1][:6] + "@" + not_number[20][1][7:]
+    nan_field = [row[:] for row in rows]
+    nan_field[20][2] = "nan"
+    inf_field = [row[:] for row in rows]
+    inf_field[20][2] = "-inf"
+    short_row = [row[:] for row in rows]
+    del short_row[20][2]
+    backwards = rows[:20] + [rows[21], rows[20]] + rows[22:]
+    repeated = rows[:21] + [rows[20]] + rows[21:]
+    no_singlescale = [[row[0], row[1], row[0], row[2]] for row in rows]
+
+    return {
+        "empty.txt": "",
+        "no_header.txt": join(rows),
+        "one_row.txt": header + join(rows[:1]),
+        "truncated.txt": header + join(rows[:30]) + join(rows[30:31])[:25],
+        "truncated_field.txt": header + join(rows[:30]) + join(rows[30:31])[:-8],
+        "short_row.txt": header + join(short_row),
+        "not_number.txt": header + join(not_number),
+        "nan_field.txt": header + join(nan_field),
+        "inf_field.txt": header + join(inf_field),
+        "time_backwards.txt": header + join(backwards),
+        "time_repeated.txt": header + join(repeated),
+        "no_singlescale.txt": header_line(["time", "v(tankp)", "time", "v(tankn)"]) + "\n" + join(no_singlescale),
+    }
+
+
+# Every other file in this folder is written here, so rerun this script after a change.
+def write_cases(folder):
+    cases = {**sine_cases(), **startup_cases(), **tank_cases(), **garbled_cases()}
+    for name, text in cases.items():
+        (Path(folder) / name).write_text(text)
+    return sorted(cases)
+
+
+if __name__ == "__main__":
+    for name in write_cases(Path(__file__).parent):
+        print(name)
