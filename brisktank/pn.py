@@ -81,9 +81,12 @@ def tail_transfer(code, frequency):
 
 
 def gate_noise(code):
-    """Voltage noise across section B's varactor at the offset, from its 1 Mohm gate feed and the rest, by .noise."""
+    """Voltage noise across section B's varactor at the offset, from its gate feed and bias, by .noise.
+
+    vctrl is driven through 1 milliohm here, because the loop filter's own noise moves both sections alike and is the PLL's term.
+    """
     corner = rig.corner()
-    body = [rig.flat_top(), rig.sources(corner["vdd"], corner["ibias"], code, VCTRL), ".control",
+    body = [rig.flat_top(), rig.sources(corner["vdd"], corner["ibias"], code, VCTRL, vctrl_ohms=1e-3), ".control",
             "alter @vtune[acmag] = 1", "noise v(xcore.xtank.gbp, vctrl) vtune lin 3 0.9e6 1.1e6", "setplot noise1",
             "let svgate = onoise_spectrum[1] * onoise_spectrum[1]", "print svgate", ".endc"]
     return rig.printed(rig.run("pn_gate_noise", "\n".join(body)), "svgate")

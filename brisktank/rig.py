@@ -60,7 +60,7 @@ def flat_top():
 
 # BENCH SOURCES
 # Every bench drives the pins through real source impedances with real edges.
-def sources(vdd, ibias, code, vctrl, en_at=None):
+def sources(vdd, ibias, code, vctrl, en_at=None, vctrl_ohms=10e3):
     bits = [(code >> bit) & 1 for bit in (2, 1, 0)]
     if en_at is None:
         enable = f"ven en_drive 0 {vdd}"
@@ -69,7 +69,7 @@ def sources(vdd, ibias, code, vctrl, en_at=None):
     lines = [f"vsupply vdd 0 {vdd}", enable, "ren en_drive en 1k"]
     for name, bit in zip(("b2", "b1", "b0"), bits):
         lines += [f"v{name} {name}_drive 0 {bit * vdd}", f"r{name} {name}_drive {name} 1k"]
-    lines += [f"vtune vctrl_drive 0 {vctrl}", "rtune vctrl_drive vctrl 10k", "ctune vctrl 0 10p",
+    lines += [f"vtune vctrl_drive 0 {vctrl}", f"rtune vctrl_drive vctrl {vctrl_ohms:.6g}", "ctune vctrl 0 10p",
               f"ireference vdd ibias {ibias:.6g}", "rreference vdd ibias 1meg",
               "cloadp outp 0 30f", "cloadn outn 0 30f"]
     return "\n".join(lines)

@@ -9,9 +9,15 @@ Varactor tuned too steeply
 A single varactor section with its gate on the tank gave 438 MHz/V in its steepest 0.1 V step and spent most of its 201 MHz span between 0.5 and 1.0 V.
 The cause is the narrow C-V step of an inversion-mode device, which lies near Vctrl = vdd - Vth and moves with both.
 We split the varactor into two sections of 68 um each.
-Section B is coupled through 1.5 pF of cap_cmim and biased at 0.68 vdd through 1 Mohm of rhigh, so its step lies about 0.35 V below section A's.
+Section B is coupled through cap_cmim and biased at 0.68 vdd through rhigh, so its step lies about 0.35 V below section A's.
 The same hand run then gave 247 MHz/V and 145 MHz of span.
-The 1 Mohm feeds add a bias-resistor noise term, which is filtered by about 1.8 pF on each gate from about 90 kHz up.
+
+Section B's gate feed was too noisy
+-----------------------------------
+With 1 Mohm feeds and 1.5 pF coupling plates the pn bench printed a bias-resistor term of -115 dBc/Hz at typical, as loud as the Leeson estimate.
+Part of that figure was the bench's own 10 kohm vctrl source, which moves both sections alike and belongs to the PLL, so the term is now taken with vctrl driven stiffly.
+The rest falls as 1/(R C^2) above the feed's corner, so the feeds are now 2 Mohm and the plates 3 pF, with about 3.4 pF on each gate.
+The pn bench then prints -125.7 dBc/Hz at typical, an upper bound that gives each gate half the local Kvco.
 
 Gear integration read the amplitude low
 ---------------------------------------

@@ -22,7 +22,7 @@ No limit was eased for any of them.
    * - R2
      - Each code's span was budgeted at typical only; after the +-0.2 V shift, and at high codes, it falls below 83.5 MHz plus one step plus 10 MHz.
      - serious
-     - Two varactor sections with staggered bias: section A with its gate on the tank, section B coupled through cap_cmim and biased at 0.68 vdd, so its step lies about 0.35 V lower. Band LSB 32 MHz, nominal code 4 with three or more codes on each side.
+     - Two varactor sections with staggered bias: section A with its gate on the tank, section B coupled through 3 pF of cap_cmim and biased at 0.68 vdd through 2 Mohm, so its step lies about 0.35 V lower. Band LSB 32 MHz, nominal code 4 with three or more codes on each side.
      - tune bench at every corner (span, Kvco in 0.1 V steps, both margins).
    * - R3
      - Start-up from 1 mV could not happen as planned: the kick decays in about 1.3 ns while the bias filter brought the tail up over tens of ns, and ``.ic`` without ``uic`` put 0.33 mA in the inductor.

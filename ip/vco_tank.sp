@@ -1,26 +1,26 @@
 .subckt vco_tank vdd vss tankp tankn vctrl b2 b1 b0
 * FIXED CAPACITANCE
 * Two plates in antiparallel keep the bottom-plate load equal on both sides.
-XCfp tankp tankn cap_cmim w=21.1u l=21.1u $ sets the band centre with the bank at code 4
-XCfn tankn tankp cap_cmim w=21.1u l=21.1u $ mirror of XCfp
+XCfp tankp tankn cap_cmim w=20.85u l=20.85u $ sets the band centre with the bank at code 4
+XCfn tankn tankp cap_cmim w=20.85u l=20.85u $ mirror of XCfp
 
 * VARACTORS
 * Inversion mode, source and drain on vctrl, bulk on vss. Section A has its gate on the tank, at vdd.
 * Section B is coupled through cap_cmim and biased lower, so its C-V step lies about 0.35 V below A's.
 XMvap vctrl tankp vctrl vss sg13_lv_nmos w=68u l=0.5u ng=16 as=14.2p ad=12.92p ps=83.18u pd=74.08u $ section A, half the tuning swing
 XMvan vctrl tankn vctrl vss sg13_lv_nmos w=68u l=0.5u ng=16 as=14.2p ad=12.92p ps=83.18u pd=74.08u $ mirror of XMvap
-XCcp tankp gbp cap_cmim w=32u l=32u $ 1.5 pF, five times section B's largest capacitance
-XCcn tankn gbn cap_cmim w=32u l=32u $ mirror of XCcp
+XCcp tankp gbp cap_cmim w=45u l=45u $ 3 pF, so that the gate feed's noise sees a large node
+XCcn tankn gbn cap_cmim w=45u l=45u $ mirror of XCcp
 XMvbp vctrl gbp vctrl vss sg13_lv_nmos w=68u l=0.5u ng=16 as=14.2p ad=12.92p ps=83.18u pd=74.08u $ section B, other half of the swing
 XMvbn vctrl gbn vctrl vss sg13_lv_nmos w=68u l=0.5u ng=16 as=14.2p ad=12.92p ps=83.18u pd=74.08u $ mirror of XMvbp
 
 * SECTION B BIAS
-* The gate feeds are 1 Mohm so that, with about 1.8 pF on each gate, their noise is filtered from 90 kHz up.
+* The gate feeds are 2 Mohm so that, with about 3.4 pF on each gate, their noise is filtered from 25 kHz up.
 XRd1 vdd vbias vss rppd w=0.5u l=31u b=0 $ 16 kohm, vbias at 0.68 vdd
 XRd2 vbias vss vss rppd w=0.5u l=66u b=0 $ 34 kohm, 24 uA in the divider
 XCd vbias vss cap_cmim w=40u l=40u $ 2.4 pF, filters the divider's noise
-XRgp vbias gbp vss rhigh w=0.5u l=338u b=0 $ 1 Mohm gate feed
-XRgn vbias gbn vss rhigh w=0.5u l=338u b=0 $ mirror of XRgp
+XRgp vbias gbp vss rhigh w=0.5u l=676u b=0 $ 2 Mohm gate feed
+XRgn vbias gbn vss rhigh w=0.5u l=676u b=0 $ mirror of XRgp
 
 * BAND BANK
 * Binary weights as repeated units, 1 adds capacitance
