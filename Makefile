@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 
 # The whole oscillator at typical: frequency, tank and buffer amplitude, supply current
 typical: deps
-	$(SIGNOFF) sim signoff/vco.toml osc --corner tt
+	$(SIGNOFF) sim signoff/vco.toml osc --corner tt --samples 0
 
 test: deps pytest signoff
 

@@ -26,26 +26,26 @@ Every transistor is sg13_lv, and both inductors are lumped models outside the dr
 All figures are from the schematic with estimated wire loads; no layout is drawn yet.
 Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, slow passives) and ff_hot (1.32 V, 85 C, fast passives).
 The worst value over the corners that the row names is given.
-The runs are `signoff sim signoff/vco.toml BENCH --corner tt,ss_cold,ff_hot` on the first commit of the design; CI's `signoff run signoff/vco.toml` repeats every row.
+The figures are from the `signoff run signoff/vco.toml` inside `.ci/run` on a clean clone of commit d89812a, whose table is left in `build/signoff/vco/spec/table.md`.
 
 | row | limit | worst | where | bench |
 |---|---|---|---|---|
-| frequency, nominal code 4, 0.6 V, typical | 2.400 to 2.4835 GHz | 2.4315 GHz | tt | osc |
-| frequency, nominal code, every corner | 2.25 to 2.65 GHz | 2.397 GHz | ss_cold | osc |
-| frequency over mismatch, 10 samples | 2.400 to 2.4835 GHz | 2.4300 GHz | tt | osc |
-| tank amplitude over mismatch, 10 samples | at least 0.4 V | 0.768 V | tt | osc |
-| band low edge, Vctrl 0.2 V, chosen code | at most 2.400 GHz | 2.3814 GHz | ss_cold (code 2) | tune |
-| band high edge, Vctrl 1.0 V, chosen code | at least 2.4835 GHz | 2.4988 GHz | ff_hot (code 6) | tune |
-| Kvco, 0.1 V steps | at most 300 MHz/V | 225.9 MHz/V | ff_hot | tune |
-| tank amplitude over 0.2 to 1.0 V | at least 0.4 V | 0.677 V | ff_hot | tune |
-| buffer output into 30 fF per side | at least 0.2 V | 0.451 V | ss_cold | tune |
-| start-up to 90 %, from 1 mV | at most 100 ns (stretch 50 ns) | 13.4 ns | ss_cold | startup |
+| frequency, nominal code 4, 0.6 V, typical | 2.400 to 2.4835 GHz | 2.4421 GHz | tt | osc |
+| frequency, nominal code, every corner | 2.25 to 2.65 GHz | 2.4103 GHz | ss_cold | osc |
+| frequency over mismatch, 10 samples | 2.400 to 2.4835 GHz | 2.4440 GHz | tt | osc |
+| tank amplitude over mismatch, 10 samples | at least 0.4 V | 0.771 V | tt | osc |
+| band low edge, Vctrl 0.2 V, chosen code | at most 2.400 GHz | 2.3910 GHz | ss_cold (code 2) | tune |
+| band high edge, Vctrl 1.0 V, chosen code | at least 2.4835 GHz | 2.5106 GHz | ff_hot (code 6) | tune |
+| Kvco, 0.1 V steps | at most 300 MHz/V | 238.8 MHz/V | ff_hot | tune |
+| tank amplitude over 0.2 to 1.0 V | at least 0.4 V | 0.675 V | ff_hot | tune |
+| buffer output into 30 fF per side | at least 0.2 V | 0.449 V | ss_cold | tune |
+| start-up to 90 %, from 1 mV | at most 100 ns (stretch 50 ns) | 13.3 ns | ss_cold | startup |
 | tail filter attenuation at 2f0 | at least 12 dB | 24.0 dB | ff_hot | filter |
-| phase noise at 1 MHz, Leeson estimate (model) | at most -112 dBc/Hz (stretch -118) | -114.65 dBc/Hz | ff_hot | pn |
-| power, bias and buffer included | at most 7.5 mW | 6.60 mW | tt | startup |
+| phase noise at 1 MHz, Leeson estimate (model) | at most -112 dBc/Hz (stretch -118) | -114.6 dBc/Hz | ff_hot | pn |
+| power, bias and buffer included | at most 7.5 mW | 6.61 mW | tt | startup |
 
-The stretch phase-noise row is missed at tt (-117.3 dBc/Hz) and ff_hot.
-The Leeson estimate takes f3 as the pair device's own flicker corner from .noise (7.1 to 7.6 MHz), which is pessimistic, and adds 9 dB.
+The stretch phase-noise row is missed at tt and ff_hot; ss_cold gives -120.5 dBc/Hz.
+The Leeson estimate takes f3 as the pair device's own flicker corner from .noise (7.1 to 7.6 MHz), which is pessimistic and adds about 9 dB.
 The Verilog-A model and the band-select logic are not built, so their rows stand open in `signoff/pending`.
 
 ## Getting started
