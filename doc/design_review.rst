@@ -52,7 +52,7 @@ No limit was eased for any of them.
    * - S2
      - A slow gate filter can make the tail creep back after enable, so a 200 ns record under-reads both t90 and the settled power.
      - moderate
-     - Final amplitude and power come from a run started at the enabled operating point. The filter capacitor (103 pF) and a charge-return capacitor from a buffered en hold the gate dip near 2 to 3 mV.
+     - Final amplitude and power come from a run started at the enabled operating point. The filter capacitor (103 pF) and a charge-return capacitor from a buffered en hold the gate dip near 2 to 3 mV in hand runs of scratch decks with the tail drain held or a pair stand-in.
      - startup bench prints tail_shortfall_pct, the lowest 10 ns mean of the tail current after enable against the enabled run; its own row holds it under 5 %.
    * - S3
      - A band-select threshold of exactly 2.400 GHz lets a count error accept a code at 2.402 GHz, which then misses the lowest channel.
