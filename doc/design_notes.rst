@@ -17,7 +17,7 @@ Section B's gate feed was too noisy
 With 1 Mohm feeds and 1.5 pF coupling plates the pn bench printed a bias-resistor term of -115 dBc/Hz at typical (``signoff sim signoff/vco.toml pn --corner tt`` on the first commit), as loud as the Leeson estimate.
 Part of that figure was the bench's own 10 kohm vctrl source, which moves both sections alike and belongs to the PLL, so the term is now taken with vctrl driven stiffly.
 The rest falls as 1/(R C^2) above the feed's corner, so the feeds are now 2 Mohm and the plates 3 pF, with about 3.4 pF on each gate.
-In the CI run of commit d89812a the pn bench prints -125.7 dBc/Hz at typical, -130.4 at ss_cold and -124.7 at ff_hot, an upper bound that gives each gate half the local Kvco.
+In the CI run of commit 30bef03 the pn bench prints -125.7 dBc/Hz at typical, -130.4 at ss_cold and -124.7 at ff_hot, an upper bound that gives each gate half the local Kvco.
 
 Gear integration read the amplitude low
 ---------------------------------------
@@ -45,7 +45,7 @@ The planted fault is a slip of the decimal point in the bypass plates (4.5 um fo
 Pair flicker corner
 -------------------
 At L = 0.13 um and 2 mA the pair device's flicker corner in .noise of a lone device (hand run) is near 20 MHz, which adds about 13 dB to the Leeson estimate while f3 is taken as the device corner.
-At L = 0.5 um and 64 um per side it is 7.1 to 7.6 MHz over the corners (pn bench, CI run of commit d89812a), at the cost of about 0.2 pF more on the tank, which the fixed MIM gave up.
+At L = 0.5 um and 64 um per side it is 7.1 to 7.6 MHz over the corners (pn bench, CI run of commit 30bef03), at the cost of about 0.2 pF more on the tank, which the fixed MIM gave up.
 
 Buffer mirror spread
 --------------------
