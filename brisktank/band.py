@@ -63,13 +63,3 @@ def choose_code(freq_at, bits=3, vctrl_low=0.2, vctrl_high=1.0,
             code += bit
 
     return _judge(memo, code, vctrl_low, vctrl_high, band_low_hz, band_high_hz)
-
-
-# Rejected rule, kept to show its failure. It misses a band edge once the
-# varactor step moves with the corner, while a neighbouring code covers.
-def nearest_centre_code(freq_at, bits=3, vctrl_centre=0.6, centre_hz=2.44175e9, vctrl_low=0.2,
-                        vctrl_high=1.0, band_low_hz=2.400e9, band_high_hz=2.4835e9):
-    _check_bits(bits)
-    memo = _Memo(freq_at)
-    code = min(range(1 << bits), key=lambda c: abs(memo(c, vctrl_centre) - centre_hz))
-    return _judge(memo, code, vctrl_low, vctrl_high, band_low_hz, band_high_hz)

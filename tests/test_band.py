@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from brisktank.band import BandChoice, choose_code, nearest_centre_code
+from brisktank.band import BandChoice, _check_bits, _judge, _Memo, choose_code
 from brisktank.waves import MeasureError
 
 LSB = 32e6  # Hz a code
@@ -95,6 +95,16 @@ def test_every_code_reachable():
 
 
 # REJECTED RULE
+# The first plan took the code nearest the band centre at 0.6 V. It misses a band edge
+# once the varactor step moves with the corner, while a neighbouring code covers.
+
+def nearest_centre_code(freq_at, bits=3, vctrl_centre=0.6, centre_hz=2.44175e9, vctrl_low=0.2,
+                        vctrl_high=1.0, band_low_hz=2.400e9, band_high_hz=2.4835e9):
+    _check_bits(bits)
+    memo = _Memo(freq_at)
+    code = min(range(1 << bits), key=lambda c: abs(memo(c, vctrl_centre) - centre_hz))
+    return _judge(memo, code, vctrl_low, vctrl_high, band_low_hz, band_high_hz)
+
 
 def test_nearest_centre_fails_where_coverage_covers():
     results = {}
