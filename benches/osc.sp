@@ -29,16 +29,17 @@ cloadn outn 0 30f
 .control
 set wr_singlescale
 set wr_vecnames
-save xdut.tankp xdut.tankn outp outn vsupply#branch xdut.tail xdut.xbias.tailsource xdut.xbuffer.sinksourcep xdut.xbuffer.sinksourcen
-save @n.xdut.xbias.xmtail.nsg13_lv_nmos[vdss] @n.xdut.xbuffer.xmsinkp.nsg13_lv_nmos[vdss] @n.xdut.xbuffer.xmsinkn.nsg13_lv_nmos[vdss]
+save xdut.tankp xdut.tankn outp outn vsupply#branch xdut.tail xdut.xbias.tailmid xdut.xbias.tailsource xdut.xbuffer.sinksourcep xdut.xbuffer.sinksourcen
+save @n.xdut.xbias.xmtail.nsg13_lv_nmos[vdss] @n.xdut.xbias.xmcas.nsg13_lv_nmos[vdss] @n.xdut.xbuffer.xmsinkp.nsg13_lv_nmos[vdss] @n.xdut.xbuffer.xmsinkn.nsg13_lv_nmos[vdss]
 tran 4p 200n 0 4p
 let vtank = v(xdut.tankp) - v(xdut.tankn)
 let vout = v(outp) - v(outn)
 let isupply = -i(vsupply)
-* Vds - Vdsat of the tail and the buffer sinks, with the model's own saturation voltage
-let tailroom = v(xdut.tail) - v(xdut.xbias.tailsource) - @n.xdut.xbias.xmtail.nsg13_lv_nmos[vdss]
+* Vds - Vdsat of both tail devices and the buffer sinks, with the model's own saturation voltage
+let tailroom = v(xdut.xbias.tailmid) - v(xdut.xbias.tailsource) - @n.xdut.xbias.xmtail.nsg13_lv_nmos[vdss]
+let cascoderoom = v(xdut.tail) - v(xdut.xbias.tailmid) - @n.xdut.xbias.xmcas.nsg13_lv_nmos[vdss]
 let sinkroomp = v(outp) - v(xdut.xbuffer.sinksourcep) - @n.xdut.xbuffer.xmsinkp.nsg13_lv_nmos[vdss]
 let sinkroomn = v(outn) - v(xdut.xbuffer.sinksourcen) - @n.xdut.xbuffer.xmsinkn.nsg13_lv_nmos[vdss]
-wrdata osc.txt vtank vout isupply tailroom sinkroomp sinkroomn
+wrdata osc.txt vtank vout isupply tailroom cascoderoom sinkroomp sinkroomn
 .endc
 .end

@@ -1,6 +1,7 @@
 import sys
 
 from brisktank import measure, rig
+from brisktank.oscillator import least
 from brisktank.waves import column
 
 
@@ -17,8 +18,8 @@ def main():
         "tank_amp_v": measure.amplitude(time, tank),
         "buf_amp_v": measure.amplitude(time, column(data, "vout")),
         "current_ma": column(data, "isupply")[window].mean() * 1e3,
-        "tail_headroom_mv": column(data, "tailroom")[window].min() * 1e3,
-        "sink_headroom_mv": min(column(data, name)[window].min() for name in ("sinkroomp", "sinkroomn")) * 1e3,
+        "tail_headroom_mv": least(data, window, ("tailroom", "cascoderoom")) * 1e3,
+        "sink_headroom_mv": least(data, window, ("sinkroomp", "sinkroomn")) * 1e3,
     })
 
 

@@ -4,13 +4,21 @@ from brisktank.waves import column
 STEP = 4e-12  # a hundredth of a period at 2.5 GHz
 
 # HEADROOM PROBES
-# Vds - Vdsat of the tail and of both buffer sinks, with the kit model's own saturation voltage
+# Vds - Vdsat of both tail devices and of both buffer sinks, with the kit model's own saturation voltage
 TAIL_VDSAT = "@n.xbias.xmtail.nsg13_lv_nmos[vdss]"
+CASCODE_VDSAT = "@n.xbias.xmcas.nsg13_lv_nmos[vdss]"
 SINK_VDSAT = ("@n.xbuffer.xmsinkp.nsg13_lv_nmos[vdss]", "@n.xbuffer.xmsinkn.nsg13_lv_nmos[vdss]")
-HEADROOM = [f"let tailroom = v(tail) - v(xbias.tailsource) - {TAIL_VDSAT}",
+HEADROOM = [f"let tailroom = v(xbias.tailmid) - v(xbias.tailsource) - {TAIL_VDSAT}",
+            f"let cascoderoom = v(tail) - v(xbias.tailmid) - {CASCODE_VDSAT}",
             f"let sinkroomp = v(outp) - v(xbuffer.sinksourcep) - {SINK_VDSAT[0]}",
             f"let sinkroomn = v(outn) - v(xbuffer.sinksourcen) - {SINK_VDSAT[1]}"]
-HEADROOM_NODES = ["tail", "xbias.tailsource", "xbuffer.sinksourcep", "xbuffer.sinksourcen", TAIL_VDSAT, *SINK_VDSAT]
+HEADROOM_NODES = ["tail", "xbias.tailmid", "xbias.tailsource", "xbuffer.sinksourcep", "xbuffer.sinksourcen",
+                  TAIL_VDSAT, CASCODE_VDSAT, *SINK_VDSAT]
+HEADROOM_VECTORS = "tailroom cascoderoom sinkroomp sinkroomn"
+
+
+def least(data, window, names):
+    return float(min(column(data, name)[window].min() for name in names))
 
 
 def steady(name, code, vctrl, ibias=None, stop=40e-9, kick=0.01, probes=()):
@@ -23,7 +31,7 @@ def steady(name, code, vctrl, ibias=None, stop=40e-9, kick=0.01, probes=()):
             ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves),
             f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}",
             "let vtank = v(tankp) - v(tankn)", "let vout = v(outp) - v(outn)", "let isupply = -i(vsupply)", *HEADROOM,
-            f"wrdata {name}.txt vtank vout isupply tailroom sinkroomp sinkroomn {' '.join(probes)}", ".endc"]
+            f"wrdata {name}.txt vtank vout isupply {HEADROOM_VECTORS} {' '.join(probes)}", ".endc"]
     rig.run(name, "\n".join(body))
     data = rig.table(name)
     time, tank = data["time"], column(data, "vtank")
@@ -34,8 +42,8 @@ def steady(name, code, vctrl, ibias=None, stop=40e-9, kick=0.01, probes=()):
     return {"f_hz": measure.frequency(time, tank), "tank_v": measure.amplitude(time, tank),
             "buffer_v": measure.amplitude(time, column(data, "vout")),
             "current_a": float(column(data, "isupply")[window].mean()),
-            "tail_headroom_v": float(column(data, "tailroom")[window].min()),
-            "sink_headroom_v": float(min(column(data, name)[window].min() for name in ("sinkroomp", "sinkroomn"))),
+            "tail_headroom_v": least(data, window, ("tailroom", "cascoderoom")),
+            "sink_headroom_v": least(data, window, ("sinkroomp", "sinkroomn")),
             "data": data, "window": window}
 
 

@@ -1,8 +1,17 @@
 .subckt vco_bias vdd vss en ibias nbias tail
 
 * REFERENCE
-XMref ibias ibias refsource vss sg13_lv_nmos w=15u l=0.3u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u $ two tail fingers at 50 uA, always on
+XMref refmid ibias refsource vss sg13_lv_nmos w=15u l=0.3u ng=2 as=5.1p ad=2.85p ps=31.36u pd=15.76u $ two tail fingers at 50 uA, always on
+XMrefcas ibias vcas refmid vss sg13_lv_nmos w=7.5u l=0.2u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u $ one cascode finger, so refmid copies the tail's Vds
 XMreplica refsource vdd vss vss sg13_lv_nmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u $ two switch fingers, same drop as XMswitch
+
+* CASCODE BIAS
+* Always on, so the cascode gate is charged before en rises.
+XMcasleg pcas ibias vss vss sg13_lv_nmos w=7.5u l=0.3u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u $ one tail finger, 25 uA
+XMcasp pcas pcas vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ long channel, as XMpdiode
+XMcaspo vcas pcas vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ same as XMcasp
+XMvb vcas vcas vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ narrow, so vcas sits near 0.2 V above the cascode's Vgs
+XCvb vcas vss cap_cmim w=70u l=70u $ 7.4 pF against the cascode's gate charge at enable
 
 * GATE FILTER
 XRfilter ibias gate vss rppd w=0.5u l=400u b=0 $ 200 kohm, corner near 7 kHz
@@ -26,7 +35,9 @@ XCfilter14 gate vss cap_cmim w=70u l=70u $ filter unit
 XCcomp enable gate cap_cmim w=14u l=14u $ 0.3 pF, sized on the enable transient
 
 * TAIL MIRROR
-XMtail tail gate tailsource vss sg13_lv_nmos w=1200u l=0.3u ng=160 as=230.2p ad=228p ps=1276u pd=1261u $ x80, Vdsat 0.12 V at 4 mA
+* The cascode holds the tail's Vds at the reference's, so the current no longer follows the pair's common node.
+XMcas tail vcas tailmid vss sg13_lv_nmos w=600u l=0.2u ng=80 as=116.25p ad=114p ps=646u pd=630.4u $ x80 of XMrefcas, Vdsat near 0.1 V at 4 mA
+XMtail tailmid gate tailsource vss sg13_lv_nmos w=1200u l=0.3u ng=160 as=230.2p ad=228p ps=1276u pd=1261u $ x80, Vdsat 0.12 V at 4 mA
 XMswitch tailsource en vss vss sg13_lv_nmos w=240u l=0.13u ng=160 as=46.05p ad=45.6p ps=304.4u pd=300.8u $ 12 mV at 4 mA
 
 * BUFFER BIAS
