@@ -82,3 +82,26 @@ def settling_time(t, v, final, start, fraction=0.9):
 def worst_step_slope(x, y):
     x, y = _trace(x, y)
     return float(np.max(np.abs(np.diff(y) / np.diff(x))))
+
+
+def growth_time(t, v, low, high):
+    """Time constant of exponential envelope growth, fitted where the envelope lies between low and high."""
+    if not 0 < low < high:
+        raise MeasureError(f"growth window {low} to {high} V is empty or not positive")
+    centres, amp = envelope(t, v)
+
+    # first pass through the window only, so a later dip can't enter the fit
+    inside = (amp >= low) & (amp <= high)
+    if not inside.any():
+        raise MeasureError(f"the envelope never lies between {low:.4g} and {high:.4g} V")
+    first = np.flatnonzero(inside)[0]
+    last = first
+    while last + 1 < len(amp) and inside[last + 1]:
+        last += 1
+    if last - first + 1 < 4:
+        raise MeasureError(f"{last - first + 1} periods between {low:.4g} and {high:.4g} V, need 4")
+
+    slope = np.polyfit(centres[first:last + 1], np.log(amp[first:last + 1]), 1)[0]
+    if not slope > 0:
+        raise MeasureError("the envelope does not grow in the window")
+    return float(1 / slope)

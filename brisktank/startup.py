@@ -1,3 +1,4 @@
+import argparse
 import sys
 
 import numpy as np
@@ -12,7 +13,7 @@ RECORD = 200e-9
 KICK = 2.2  # volts on 1 fF, about 0.5 mV on each side of the tank
 
 
-def kicked(name, code, kick, stop, enable=True):
+def kicked(name, code, kick, stop, enable=True, step=STEP):
     """The whole oscillator from its disabled operating point, the tank kicked by a 1 ps edge through 1 fF a side."""
     corner = rig.corner()
     vdd = corner["vdd"]
@@ -23,7 +24,7 @@ def kicked(name, code, kick, stop, enable=True):
             f"vkickn kickn 0 pwl(0 0 {kick_at:.6g} 0 {kick_at + 1e-12:.6g} {-kick:.6g})", "ckickn kickn tankn 1f",
             ".option vntol=1e-9",
             ".control", "set wr_singlescale", "set wr_vecnames", "save tankp tankn en i(l.xfilter.xlt.lt)",
-            f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}",
+            f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
             "let vtank = v(tankp) - v(tankn)", "let ven = v(en)",
             f"wrdata {name}.txt vtank ven i(l.xfilter.xlt.lt)", ".endc"]
     rig.run(name, "\n".join(body))
@@ -35,7 +36,18 @@ def kicked(name, code, kick, stop, enable=True):
     return time, tank, column(data, "ven"), float(np.abs(tank[after]).max()), np.abs(column(data, "i(l.xfilter.xlt.lt)"))
 
 
+def options():
+    parser = argparse.ArgumentParser(prog="python3 -m brisktank.startup")
+    parser.add_argument("--start-mv", type=float, default=1.0, help="differential start on the tank")
+    parser.add_argument("--step-scale", type=float, default=1.0, help="factor on the time step of the start-up run")
+    found = parser.parse_args()
+    if not (0 < found.start_mv <= 10 and 0 < found.step_scale <= 1):
+        parser.error("start must lie in (0, 10] mV and the step factor in (0, 1]")
+    return found
+
+
 def main():
+    found = options()
     vdd = rig.corner()["vdd"]
     code = Sweep("startup").choose().code
 
@@ -46,12 +58,12 @@ def main():
     final = enabled["tank_v"]
 
     # KICK CALIBRATION
-    # The tail stays off, so the kick alone sets the start; it is scaled to 1 mV differential.
+    # The tail stays off, so the kick alone sets the start; it is scaled to the wanted start, 1 mV unless told.
     _, _, _, start, _ = kicked("startup_kick", code, KICK, EN_AT + 0.6e-9, enable=False)
-    kick = KICK * 1e-3 / start
+    kick = KICK * found.start_mv * 1e-3 / start
 
     # START-UP FROM ENABLE
-    time, tank, en, start, tail = kicked("startup_run", code, kick, EN_AT + RECORD)
+    time, tank, en, start, tail = kicked("startup_run", code, kick, EN_AT + RECORD, step=STEP * found.step_scale)
     rising = np.flatnonzero((en[:-1] < vdd / 2) & (en[1:] >= vdd / 2))
     if len(rising) != 1:
         raise measure.MeasureError(f"en crossed half of vdd {len(rising)} times")
@@ -68,6 +80,7 @@ def main():
         "code": code,
         "start_mv": start * 1e3,
         "t90_ns": measure.settling_time(time, tank, final, en_half) * 1e9,
+        "growth_ns": measure.growth_time(time[time > en_half], tank[time > en_half], 3 * start, 0.2 * final) * 1e9,
         "final_amp_v": final,
         "tail_shortfall_pct": 100 * (1 - min(windows) / settled_tail),
         "power_mw": vdd * enabled["current_a"] * 1e3,

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import make_cases as cases
-from brisktank.measure import (amplitude, envelope, frequency, rising_crossings, settling_time,
+from brisktank.measure import (amplitude, envelope, frequency, growth_time, rising_crossings, settling_time,
                                worst_step_slope)
 from brisktank.waves import MeasureError, column, read_table
 
@@ -244,3 +244,43 @@ def test_worst_step_slope_bad_input_fails():
         worst_step_slope([0.2, 0.4, 0.3], [1.0, 2.0, 3.0])
     with pytest.raises(MeasureError, match="strictly increasing"):
         worst_step_slope([0.2, 0.2, 0.3], [1.0, 2.0, 3.0])
+
+
+# GROWTH
+
+@pytest.mark.parametrize("tau_periods", [3.0, 6.0])
+def test_growth_time_of_exponential(tau_periods):
+    tau = tau_periods * PERIOD
+    t, v = growing_sine(lambda t: 1e-3 * np.exp(t / tau), periods=60)
+    assert growth_time(t, v, 2e-3, 0.2) == pytest.approx(tau, rel=0.02)
+
+
+def test_growth_time_of_logistic_start(startup):
+    t = column(startup, "time")
+    v = column(startup, "v(logistic)")
+    assert growth_time(t, v, 3e-3, 0.03) == pytest.approx(cases.TAU_LOGISTIC, rel=0.1)
+
+
+def test_growth_time_stops_at_window_edge():
+    # grows, saturates, then a dip back through the window must not enter the fit
+    tau = 4 * PERIOD
+
+    def rise_and_dip(t):
+        grow = np.minimum(1e-3 * np.exp(t / tau), 1.0)
+        return np.where(t > 50 * PERIOD, 0.05, grow)
+
+    t, v = growing_sine(rise_and_dip, periods=60)
+    assert growth_time(t, v, 2e-3, 0.2) == pytest.approx(tau, rel=0.02)
+
+
+def test_growth_time_bad_input_fails():
+    t, v = growing_sine(lambda t: np.exp(-t / (10 * PERIOD)))
+    with pytest.raises(MeasureError, match="does not grow"):
+        growth_time(t, v, 0.1, 0.9)
+    t, v = growing_sine(lambda t: 1e-3 * np.exp(t / (3 * PERIOD)))
+    with pytest.raises(MeasureError):
+        growth_time(t, v, 0.2, 0.1)
+    with pytest.raises(MeasureError, match="never lies"):
+        growth_time(t, v, 1e9, 2e9)
+    with pytest.raises(MeasureError, match="need 4"):
+        growth_time(t, v, 2e-3, 5e-3)
