@@ -108,3 +108,12 @@ def ampm_dbc(sin_a2_per_hz, dfdi_hz_per_a, offset_hz):
 
     # narrow-band FM, one-sided Sin
     return float(10 * np.log10(sin_a2_per_hz * dfdi_hz_per_a**2 / (2 * offset_hz**2)))
+
+
+def power_sum_dbc(*levels_dbc):
+    if not levels_dbc:
+        raise MeasureError("no terms to add")
+    for level in levels_dbc:
+        if not np.isfinite(level):
+            raise MeasureError(f"every term must be finite, not {level}")
+    return float(10 * np.log10(np.sum(np.power(10.0, np.asarray(levels_dbc, dtype=float) / 10))))

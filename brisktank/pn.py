@@ -1,9 +1,10 @@
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from brisktank import leeson, measure, rig
+from brisktank import isf, leeson, measure, rig
 from brisktank.oscillator import Sweep, steady
 from brisktank.waves import column
 
@@ -11,19 +12,44 @@ VCTRL = 0.6
 OFFSET = 1e6
 BOLTZMANN = 1.380649e-23
 
-# Devices whose noise enters the estimate: file, instance, and the top-level nets on its drain, gate, source and bulk
-PAIR = ("vco_pair.sp", "XMpa", ("tankp", "tankn", "common", "0"))
-TAIL = ("vco_bias.sp", "XMtail", ("tail", "xbias.gate", "xbias.tailsource", "0"))
+# Devices whose noise enters the estimate: cell, instance, and the top-level nets on its drain, gate, source and bulk
+PAIR = ("vco_pair", "XMpa", ("tankp", "tankn", "common", "0"))
+TAIL = ("vco_bias", "XMtail", ("xbias.tailmid", "xbias.gate", "xbias.tailsource", "0"))
 
 
-def device(file, name):
-    """The kit device and sizes of one instance, as the schematic gives them."""
-    text = (rig.ROOT / "ip" / file).read_text()
-    line = re.search(rf"(?im)^{name}\s+(.*?)(?:\s\$.*)?$", text)
-    if not line:
-        raise rig.SimulationError(f"ip/{file} has no instance {name}")
-    words = line[1].split()
-    return words[4], " ".join(words[5:])
+def instances(cell):
+    """Instance lines of a cell as this run simulates it, each as a list of words.
+
+    The run's netlist comes first, because signoff copies the cells as the run starts and ip/ can change under a run.
+    A cell that the extracted core holds flat is read from ip/.
+    """
+    pattern = rf"(?ims)^\.subckt\s+{cell}\s[^\n]*\n(.*?)^\.ends"
+    for path in (rig.setting("netlist"), rig.ROOT / "ip" / f"{cell}.sp"):
+        try:
+            found = re.search(pattern, Path(path).read_text())
+        except OSError as error:
+            raise rig.SimulationError(f"cannot read {path} ({error})") from None
+        if found:
+            lines = [re.sub(r"\s\$.*", "", line).split() for line in found[1].split("\n")]
+            return [words for words in lines if words and words[0][0].lower() == "x"]
+    raise rig.SimulationError(f"neither the run's netlist nor ip/{cell}.sp holds .subckt {cell}")
+
+
+def device(cell, name):
+    """The kit device and sizes of one instance."""
+    for words in instances(cell):
+        if words[0].lower() == name.lower():
+            return words[5], " ".join(words[6:])
+    raise rig.SimulationError(f"{cell} has no instance {name}")
+
+
+def side(drain="tankp", gate="tankn"):
+    """Model and sizes of every pair device with its drain and gate on the given nets."""
+    found = [(words[5], " ".join(words[6:])) for words in instances(PAIR[0])
+             if words[0].lower().startswith("xm") and words[1:3] == [drain, gate]]
+    if not found:
+        raise rig.SimulationError(f"{PAIR[0]} has no device with its drain on {drain} and gate on {gate}")
+    return found
 
 
 def operating_point(code, nets):
@@ -58,6 +84,51 @@ def drain_noise(name, part, volts):
     return {"white": white, "corner": corner, "gm": gm, "at_offset": at_offset}
 
 
+def side_gm(volts):
+    """Summed gm of the devices on one side of the pair, from replicas at the oscillator's balanced DC point."""
+    devices = side()
+    drain, gate, source, bulk = (volts.get(net, 0.0) for net in PAIR[2])
+    body = [f"vdrain d 0 {drain:.6g}", f"vgate g 0 {gate:.6g}", f"vsource s 0 {source:.6g}", f"vbulk b 0 {bulk:.6g}",
+            *[f"XMreplica{number} d g s b {model} {sizes}" for number, (model, sizes) in enumerate(devices)],
+            ".control", "op", *[f"print @n.xmreplica{number}.n{model}[gm]" for number, (model, _) in enumerate(devices)],
+            ".endc"]
+    log = rig.run("pn_side_gm", "\n".join(body))
+    return sum(rig.printed(log, f"@n.xmreplica{number}.n{model}[gm]") for number, (model, _) in enumerate(devices))
+
+
+def pwl(time, values):
+    pairs = [f"{t:.6e} {v:.6e}" for t, v in zip(time, values)]
+    return "pwl(\n+ " + "\n+ ".join(" ".join(pairs[start:start + 8]) for start in range(0, len(pairs), 8)) + " )"
+
+
+def gm_over_period(run):
+    """gm of the pair device over the steady window of an oscillator run, from a replica driven by its node voltages.
+
+    A replica is used because the extracted core renumbers its devices, so @m probes of the oscillator fail there.
+    """
+    model, sizes = device(*PAIR[:2])
+    data, window = run["data"], run["window"]
+    time = data["time"][window]
+    sources = []
+    for name, net in zip(("vdrain d", "vgate g", "vsource s", "vbulk b"), PAIR[2]):
+        if net == "0":
+            sources.append(f"{name} 0 0")
+        else:
+            sources.append(f"{name} 0 {pwl(time - time[0], column(data, f'v({net})')[window])}")
+    probe = f"@n.xmreplica.n{model}[gm]"
+    step = float(np.median(np.diff(time)))
+    body = [*sources, f"XMreplica d g s b {model} {sizes}",
+            ".control", "set wr_singlescale", "set wr_vecnames", f"save {probe}",
+            f"tran {step:.3g} {time[-1] - time[0]:.9g} 0 {step:.3g}", f"let gm = {probe}", "wrdata pn_pair_gm.txt gm",
+            ".endc"]
+    rig.run("pn_pair_gm", "\n".join(body))
+    replica = rig.table("pn_pair_gm")
+    span = time[-1] - time[0]
+    if replica["time"][0] > 0 or replica["time"][-1] < span * (1 - 1e-6):
+        raise measure.MeasureError(f"pn_pair_gm covers {replica['time'][0]:.4g} to {replica['time'][-1]:.4g} s, not 0 to {span:.4g} s")
+    return time, np.interp(time - time[0], replica["time"], column(replica, "gm"))
+
+
 def tank_impedance(code):
     """Differential impedance of the tank with its inductor, the pair and buffer present but their currents off."""
     corner = rig.corner()
@@ -87,7 +158,7 @@ def gate_noise(code):
     """
     corner = rig.corner()
     body = [rig.flat_top(), rig.sources(corner["vdd"], corner["ibias"], code, VCTRL, vctrl_ohms=1e-3), ".control",
-            "alter @vtune[acmag] = 1", "noise v(xcore.xtank.gbp, vctrl) vtune lin 3 0.9e6 1.1e6", "setplot noise1",
+            "alter @vtune[acmag] = 1", f"noise v({rig.core_net('xtank.gbp')}, vctrl) vtune lin 3 0.9e6 1.1e6", "setplot noise1",
             "let svgate = onoise_spectrum[1] * onoise_spectrum[1]", "print svgate", ".endc"]
     return rig.printed(rig.run("pn_gate_noise", "\n".join(body)), "svgate")
 
@@ -95,27 +166,35 @@ def gate_noise(code):
 def main():
     corner = rig.corner()
     temperature = corner["temp"] + 273.15
-    sweep = Sweep("pn", probes=("i(l.xfilter.xlt.lt)",))
+    sweep = Sweep("pn", probes=("i(l.xfilter.xlt.lt)", *[f"v({net})" for net in PAIR[2] if net != "0"]))
     code = sweep.choose().code
     centre = sweep.run(code, VCTRL)
     f0, q, rp = tank_impedance(code)
 
-    volts = operating_point(code, ["tankp", "tankn", "common", "tail", "xbias.gate", "xbias.tailsource"])
+    volts = operating_point(code, sorted({net for part in (PAIR, TAIL) for net in part[2] if net != "0"}))
     pair = drain_noise("pn_pair_noise", PAIR, volts)
     tail = drain_noise("pn_tail_noise", TAIL, volts)
     gamma_pair = leeson.gamma(pair["white"], pair["gm"], temperature)
     gamma_tail = leeson.gamma(tail["white"], tail["gm"], temperature)
     transfer = tail_transfer(code, centre["f_hz"])
     factor = leeson.noise_factor(gamma_pair, gamma_tail, tail["gm"], rp, transfer)
-    terms = leeson.leeson_terms(OFFSET, centre["f_hz"], q, rp, centre["tank_v"], factor, pair["corner"], temperature)
+    gm_side = side_gm(volts)
+
+    # FLICKER UPCONVERSION
+    # XMpa's drain current leaves tankp, so its impulse sensitivity is the negative slope of v(tankp) - v(tankn).
+    time, gm = gm_over_period(centre)
+    sensitivity = isf.effective_isf(time, column(centre["data"], "vtank")[centre["window"]], gm, periods=10)
+    f3 = pair["corner"] * sensitivity["ratio"]
+    terms = leeson.leeson_terms(OFFSET, centre["f_hz"], q, rp, centre["tank_v"], factor, f3, temperature)
+    device_corner = leeson.leeson_dbc(OFFSET, centre["f_hz"], q, rp, centre["tank_v"], factor, pair["corner"], temperature)
 
     # AM-TO-PM
     # Tail noise at 1 MHz moves the amplitude and so the frequency; df/dI from runs at ibias +-5 %.
     up = steady("pn_ibias_up", code, VCTRL, ibias=1.05 * corner["ibias"], probes=("i(l.xfilter.xlt.lt)",))
     down = steady("pn_ibias_down", code, VCTRL, ibias=0.95 * corner["ibias"], probes=("i(l.xfilter.xlt.lt)",))
     tail_up, tail_down = (abs(column(run["data"], "i(l.xfilter.xlt.lt)")[run["window"]].mean()) for run in (up, down))
-    sensitivity = (up["f_hz"] - down["f_hz"]) / (tail_up - tail_down)
-    ampm = leeson.ampm_dbc(tail["at_offset"], sensitivity, OFFSET)
+    dfdi = (up["f_hz"] - down["f_hz"]) / (tail_up - tail_down)
+    ampm = leeson.ampm_dbc(tail["at_offset"], dfdi, OFFSET)
 
     # BIAS RESISTOR TERM
     # Each gate of section B moves at most half the local Kvco, so this bounds the term from above.
@@ -124,27 +203,38 @@ def main():
     kvco = (late["f_hz"] - early["f_hz"]) / 0.1
     bias = 10 * np.log10(2 * (kvco / 2) ** 2 * gate_noise(code) / (2 * OFFSET ** 2))
 
-    print("l_1mhz_dbc is a Leeson estimate; f3 is the pair device's own flicker corner from .noise, which is pessimistic")
+    total = leeson.power_sum_dbc(terms["total_dbc"], ampm, bias)
+    print("l_1mhz_dbc is a model estimate, the Leeson form with f3 from the impulse sensitivity power-summed with the "
+          "AM-to-PM and gate-feed terms. l_device_corner_dbc is the Leeson form with the pair device's own flicker "
+          "corner as f3, a pessimistic bound on l_leeson_dbc.")
     rig.report({
-        "l_1mhz_dbc": terms["total_dbc"],
+        "l_1mhz_dbc": total,
+        "l_leeson_dbc": terms["total_dbc"],
+        "l_ampm_dbc": ampm,
+        "l_bias_dbc": bias,
+        "l_device_corner_dbc": device_corner,
         "code": code,
         "f0_ghz": centre["f_hz"] / 1e9,
         "tank_amp_v": centre["tank_v"],
         "q_tank": q,
         "rp_ohm": rp,
+        "gm_side_ms": gm_side * 1e3,
+        "loop_gain": gm_side * rp / 2,
         "noise_factor": factor,
         "gamma_pair": gamma_pair,
         "gamma_tail": gamma_tail,
         "h_2f0": transfer,
-        "f3_khz": pair["corner"] / 1e3,
+        "f1f_khz": pair["corner"] / 1e3,
+        "isf_c0": sensitivity["c0"],
+        "isf_crms": sensitivity["crms"],
+        "isf_ratio": sensitivity["ratio"],
+        "f3_khz": f3 / 1e3,
         "thermal_db": terms["thermal_db"],
         "resonator_db": terms["resonator_db"],
         "flicker_db": terms["flicker_db"],
-        "dfdi_mhz_ma": sensitivity / 1e9,
-        "l_ampm_dbc": ampm,
+        "dfdi_mhz_ma": dfdi / 1e9,
         "kvco_mhz_v": kvco / 1e6,
-        "l_bias_dbc": bias,
-        "fom_db": leeson.fom_db(terms["total_dbc"], centre["f_hz"], OFFSET, corner["vdd"] * centre["current_a"]),
+        "fom_db": leeson.fom_db(total, centre["f_hz"], OFFSET, corner["vdd"] * centre["current_a"]),
     })
 
 

@@ -58,6 +58,39 @@ def flat_top():
     return "\n".join(lines)
 
 
+# INNER NETS OF THE CORE
+# signoff extract writes vco_core flat, with x1/n as x1_n, so a bench must ask which form is in use.
+def inner_net(text, net, instance="xcore"):
+    """The top-level name of net (xtank.gbp) inside vco_core, for a netlist text that holds vco_core in either form."""
+    body = re.search(r"(?ims)^\.subckt\s+vco_core\b[^\n]*\n(.*?)^\.ends", text)
+    if not body:
+        raise SimulationError("the netlist has no .subckt vco_core")
+    parts = net.lower().split(".")
+    lines = [line.split() for line in body[1].lower().split("\n")]
+    instances = {words[0] for words in lines if words and words[0].startswith("x")}
+    if len(parts) > 1 and parts[0] in instances:
+        return ".".join([instance.lower(), *parts])
+    flat = "_".join(parts)
+    words = {word for line in lines if line and not line[0].startswith("*") for word in line}
+    if flat in words:
+        return f"{instance.lower()}.{flat}"
+    raise SimulationError(f"vco_core holds neither an instance {parts[0]} nor a net {flat}")
+
+
+def core_net(net):
+    """The name of a net inside vco_core in the netlist that signoff gave this run."""
+    path = Path(setting("netlist"))
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SimulationError(f"cannot read {path} ({error})") from None
+    found = [words[0] for words in map(str.split, flat_top().split("\n"))
+             if [word for word in words if "=" not in word][-1].lower() == "vco_core"]
+    if len(found) != 1:
+        raise SimulationError(f"{TOP} holds {len(found)} instances of vco_core, the benches expect one")
+    return inner_net(text, net, found[0])
+
+
 # BENCH SOURCES
 # Every bench drives the pins through real source impedances with real edges.
 def sources(vdd, ibias, code, vctrl, en_at=None, vctrl_ohms=10e3):

@@ -5,7 +5,7 @@ import pytest
 
 import make_cases as cases
 from brisktank.leeson import (BOLTZMANN, ampm_dbc, fom_db, gamma, leeson_dbc, leeson_terms,
-                              noise_factor, tank_q_rp)
+                              noise_factor, power_sum_dbc, tank_q_rp)
 from brisktank.waves import MeasureError, column, read_table
 
 CASES = Path(__file__).parent / "cases"
@@ -193,3 +193,26 @@ def test_ampm_hand_case():
     for bad in ((0.0, 1e10, 1e6), (1e-22, 0.0, 1e6), (1e-22, 1e10, 0.0)):
         with pytest.raises(MeasureError):
             ampm_dbc(*bad)
+
+
+# POWER SUM
+
+def test_power_sum_hand_case():
+    assert power_sum_dbc(-120.0, -120.0) == pytest.approx(-120 + 10 * np.log10(2), abs=1e-9)
+    assert power_sum_dbc(-120.0, -120.0, -120.0, -120.0) == pytest.approx(-120 + 10 * np.log10(4), abs=1e-9)
+    assert power_sum_dbc(-121.7) == pytest.approx(-121.7, abs=1e-12)
+    # 1e-12 + 1e-13 = 1.1e-12
+    assert power_sum_dbc(-120.0, -130.0) == pytest.approx(-120 + 10 * np.log10(1.1), abs=1e-9)
+
+
+def test_power_sum_order_does_not_matter():
+    terms = (-121.2, -128.55, -125.73)
+    assert power_sum_dbc(*terms) == pytest.approx(power_sum_dbc(*terms[::-1]), abs=1e-12)
+    assert power_sum_dbc(*terms) == pytest.approx(power_sum_dbc(terms[1], terms[0], terms[2]), abs=1e-12)
+    assert -121.2 < power_sum_dbc(*terms) < -121.2 + 10 * np.log10(3)
+
+
+@pytest.mark.parametrize("terms", [(), (-120.0, np.nan), (np.inf, -120.0), (-120.0, -np.inf)])
+def test_power_sum_rejects_bad_terms(terms):
+    with pytest.raises(MeasureError):
+        power_sum_dbc(*terms)

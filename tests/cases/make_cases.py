@@ -124,9 +124,52 @@ def garbled_cases():
     }
 
 
+# CORE NETLISTS
+# vco_core as the schematic gives it, and flat as signoff extract writes it, with x1/n as x1_n and devices renumbered.
+HIERARCHICAL_CORE = """* The cells of bench pn
+.subckt vco_pair tankp tankn common vss
+XMpa tankp tankn common vss sg13_lv_nmos w=32u l=0.5u ng=8
+XMna tankn tankp common vss sg13_lv_nmos w=32u l=0.5u ng=8
+.ends vco_pair
+.subckt vco_tank vdd vss tankp tankn vctrl b2 b1 b0
+XCcp tankp gbp cap_cmim w=45u l=45u
+XCcn tankn gbn cap_cmim w=45u l=45u
+XMvbp vctrl gbp vctrl vss sg13_lv_nmos w=68u l=0.5u ng=16
+XMvbn vctrl gbn vctrl vss sg13_lv_nmos w=68u l=0.5u ng=16
+XRgp vbias gbp vss rhigh w=0.5u l=676u b=0
+XRgn vbias gbn vss rhigh w=0.5u l=676u b=0
+.ends vco_tank
+.subckt vco_core vdd vss tankp tankn common vctrl b2 b1 b0
+Xpair tankp tankn common vss vco_pair
+Xtank vdd vss tankp tankn vctrl b2 b1 b0 vco_tank
+.ends vco_core
+"""
+
+FLAT_CORE = """* vco_core, extracted by Magic
+.subckt vco_core vdd vss tankp tankn common vctrl b2 b1 b0
+X0 tankp tankn common vss sg13_lv_nmos w=32u l=0.5u ng=8
+X1 tankn tankp common vss sg13_lv_nmos w=32u l=0.5u ng=8
+X2 tankp xtank_gbp cap_cmim w=45u l=45u
+X3 tankn xtank_gbn cap_cmim w=45u l=45u
+X4 vctrl xtank_gbp vctrl vss sg13_lv_nmos w=68u l=0.5u ng=16
+X5 vctrl xtank_gbn vctrl vss sg13_lv_nmos w=68u l=0.5u ng=16
+X6 xtank_vbias xtank_gbp vss rhigh w=0.5u l=676u b=0
+X7 xtank_vbias xtank_gbn vss rhigh w=0.5u l=676u b=0
+Cw0 tankp vss 2.1e-14
+Cw1 tankn vss 2.08e-14
+Cw2 xtank_gbp vss 3.2e-15
+Cw3 xtank_gbn vss 3.1e-15
+.ends vco_core
+"""
+
+
+def netlist_cases():
+    return {"core_hierarchical.txt": HIERARCHICAL_CORE, "core_flat.txt": FLAT_CORE}
+
+
 # Every other file in this folder is written here, so rerun this script after a change.
 def write_cases(folder):
-    cases = {**sine_cases(), **startup_cases(), **tank_cases(), **garbled_cases()}
+    cases = {**sine_cases(), **startup_cases(), **tank_cases(), **garbled_cases(), **netlist_cases()}
     for name, text in cases.items():
         (Path(folder) / name).write_text(text)
     return sorted(cases)
