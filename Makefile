@@ -1,19 +1,22 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: typical test deps pytest signoff cases
+.PHONY: typical test deps pytest signoff cases corners current-sweep
 
 # The whole oscillator at typical: frequency, tank and buffer amplitude, supply current
 typical: deps
 	$(SIGNOFF) sim signoff/vco.toml osc --corner tt --samples 0
 
-test: deps pytest signoff
+test: deps pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Both runs always go ahead, so that CI sees each verdict
 signoff:
-	$(SIGNOFF) run signoff/vco.toml
+	mkdir -p build
+	$(SIGNOFF) run signoff/vco.toml 2>&1 | tee build/signoff_vco.log
+	$(SIGNOFF) run signoff/core.toml 2>&1 | tee build/signoff_core.log
 
 # Python packages that the measurement code imports; ngspice and signoff come with the machine
 deps:
@@ -21,3 +24,43 @@ deps:
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+	$(PYTHON) tests/cases/make_layout_cases.py
+
+# SWEEPS OUTSIDE CI
+# Each writes its figures under build/corners and a generated record into doc/.
+RANGE = $(shell $(PYTHON) sweeps/make_range.py --names)
+
+corners: deps
+	$(PYTHON) sweeps/make_range.py
+	$(SIGNOFF) sim sweeps/range.toml osc tune --corner $(RANGE) --samples 0 --out build/corners/range
+	$(SIGNOFF) sim signoff/vco.toml osc --corner tt --samples 50 --seed 1 --out build/corners/mismatch
+	$(SIGNOFF) sim sweeps/range.toml startup startup_half_mv startup_double_mv startup_half_step --corner ss_cold --samples 0 --out build/corners/startup
+	$(PYTHON) sweeps/report.py corners build/corners $(RANGE) $$(git rev-parse --short HEAD)
+
+current-sweep: deps
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(SIGNOFF) sim signoff/vco.toml pn --corner tt,ss_hot --at ibias=35e-6,40e-6,45e-6,50e-6,55e-6 --out build/corners/current
+	$(PYTHON) sweeps/report.py current build/corners doc/amplitude_current.png
+
+# DRAWN CORE
+MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+.PHONY: layout extract layout-png
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/vco_core.tcl </dev/null > build/layout/magic.log 2>&1
+	test -s build/layout/vco_core.gds && test -s build/layout/vco_core.mag
+	$(PYTHON_EXE) layout/resistor_layers.py build/layout/vco_core.gds
+	$(MAKE) rules
+
+extract:
+	$(SIGNOFF) extract signoff/core.toml vco_core
+
+layout-png:
+	klayout -zz -r layout/plot.py -rd gds=build/layout/vco_core.gds -rd png=doc/vco_core_layout.png
+
+# LU.b and wide-line spacing measured by the project's own script on the drawn core
+.PHONY: rules
+rules:
+	$(PYTHON_EXE) layout/kit_rules.py build/layout/vco_core.gds

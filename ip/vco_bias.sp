@@ -46,7 +46,7 @@ XMlegswitch legsource en vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.
 XMpdiode pgate pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ long channel for a close 1:1 copy
 XMpout nbias pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ same as XMpdiode
 XMnbias nbias nbias nbiassource vss sg13_lv_nmos w=11u l=0.13u ng=2 as=3.74p ad=2.09p ps=23.36u pd=11.76u $ two sink fingers
-XRnbias nbiassource vss vss rppd w=1u l=13u b=0 $ 13 times the sink resistor, about 0.1 V
+XRnbias nbiassource vss vss rppd w=1u l=10u b=0 $ 13 times the sink resistor, about 77 mV
 
 * DISABLE
 XMinvp disable en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ small load on en

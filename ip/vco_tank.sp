@@ -1,8 +1,8 @@
 .subckt vco_tank vdd vss tankp tankn vctrl b2 b1 b0
 * FIXED CAPACITANCE
 * Two plates in antiparallel keep the bottom-plate load equal on both sides.
-XCfp tankp tankn cap_cmim w=20.85u l=20.85u $ sets the band centre with the bank at code 4
-XCfn tankn tankp cap_cmim w=20.85u l=20.85u $ mirror of XCfp
+XCfp tankp tankn cap_cmim w=19.7u l=19.7u $ sets the band centre with the bank at code 4
+XCfn tankn tankp cap_cmim w=19.7u l=19.7u $ mirror of XCfp
 
 * VARACTORS
 * Inversion mode, source and drain on vctrl, bulk on vss. Section A has its gate on the tank, at vdd.
@@ -31,11 +31,6 @@ Xb2a vdd vss tankp tankn b2 vco_bank_unit
 Xb2b vdd vss tankp tankn b2 vco_bank_unit
 Xb2c vdd vss tankp tankn b2 vco_bank_unit
 Xb2d vdd vss tankp tankn b2 vco_bank_unit
-
-* WIRE LOADS
-XCWp tankp vss cparasitic c=12f $ varactor and bank feed, estimated
-XCWn tankn vss cparasitic c=12f $ same as tankp
-XCWv vctrl vss cparasitic c=20f $ vctrl strap under the varactors, estimated
 .ends vco_tank
 
 .subckt vco_bank_unit vdd vss tankp tankn b

@@ -1,0 +1,268 @@
+Drawn core
+==========
+
+vco_core is drawn by one Magic script, ``layout/vco_core.tcl``, from the kit's Magic device generators.
+Every device is a generator cell placed at a position computed from the sizes at the top of the script, and the wiring is painted by the script itself.
+``make layout`` runs it in batch, writes ``build/layout/vco_core.mag`` and ``.gds``, adds the resistor layers that Magic leaves out, and runs the project's own LU.b and wide-line check.
+``make extract`` writes the extracted netlist, and ``make layout-png`` redraws ``doc/vco_core_layout.png``.
+
+.. image:: vco_core_layout.png
+
+The tile is 164.4 um wide and 134.3 um tall (22083 um² in the signoff figure).
+
+Floorplan
+---------
+
+The tile is mirror-symmetric about a vertical axis, with tankp on the left and tankn on the right.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Row, top to bottom
+     - Contents
+   * - tank straps
+     - tankp and tankn on TopMetal2, 9.9 um wide and 5 um apart, from the pair to the ports at the top edge
+   * - fixed MIM
+     - XCfp left and XCfn right; XCfp's bottom plate leaves at the top and XCfn's at the bottom, each on a TopMetal1 bar to the far strap
+   * - band bank
+     - seven units b2 b1 b2 b0 b2 b1 b2 at 10.8 um pitch; plates left and right of the axis, the switch on the axis, pull-downs on its left beside the substrate-tie column, pull-ups on its right in an NWell column with its n-tap
+   * - beside the bank
+     - XCcp and XCcn just above the section-B varactors, whose gates rise straight into the bottom plates; the rhigh gate feeds at the outer edges in 16 straight segments each, XCd above XCcp, the divider at the right edge
+   * - varactors
+     - B A | A B, at the bottom of their row next to the tie row; vctrl on a Metal4 bus
+   * - pair
+     - D A B B A D; A has its drain on tankp, B on tankn; dummies have gate, drain and source on common
+   * - ties
+     - substrate-tie ring with vdd on a Metal3 ring inside it, a tie row under the varactors, the tie column through the bank
+
+The bit lines run on Metal5 between the bank plates and down to the bottom edge.
+The pair's drains, gates and sources reach three Metal4 buses that run across the row: tankp over the upper band and the top gate bars, common over the middle band, tankn over the lower band and the bottom gate bars.
+Each half then taps its own drain band and the opposite side's gate bar, so the cross-over has the same via stack on both sides.
+The common strap leaves the pair on TopMetal1 to the port at the bottom centre.
+
+Ports are labelled in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Place
+   * - tankp, tankn
+     - TopMetal2
+     - top edge, on the straps
+   * - common
+     - TopMetal1
+     - bottom centre
+   * - vctrl, b2, b1, b0
+     - Metal5
+     - bottom edge
+   * - vss
+     - Metal1
+     - substrate-tie ring
+   * - vdd
+     - Metal3
+     - inner ring
+
+Two kit traps shape the script.
+Magic writes rppd and rhigh without EXTBlock and rhigh without nSD, so ``layout/resistor_layers.py`` adds both over each resistor's pSD.
+At L of 0.42 um and above the MOS generator draws Metal2 strips that come within 0.15 um of the gate bar, so such devices (the varactors now) are drawn with 80 % via coverage on source and drain.
+
+Extracted core
+--------------
+
+``signoff run signoff/core.toml`` on the uncommitted tree (base commit daa4003) ended SIGNOFF PASS: zero DRC errors, an LVS match, the planted fault caught by LVS, and core_function met at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f0 at code 4, Vctrl 0.6 V (GHz)
+   * - tt
+     - 2.367
+   * - ss_cold
+     - 2.331
+   * - ss_hot
+     - 2.314
+   * - ff_hot
+     - 2.403
+
+The extracted wiring capacitance, summed over every pair of nets, is 158.0 fF on tankp, 159.1 fF on tankn and 119.8 fF on common.
+Of this, 34.8 fF lies between tankp and tankn, 56.8 fF and 56.3 fF between each tank and common (mostly finger to finger inside the pair) and 33.8 fF and 36.3 fF from each tank to vss.
+This replaces the schematic's 20 fF a side and 10 fF on common, so f0 fell further than the planned 1 to 2 %.
+The fixed MIM was not trimmed, because the row holds at every corner.
+
+Wire resistance
+---------------
+
+Extraction is capacitance only, so the series resistance of the capacitor branches is counted here from the drawn cuts and squares.
+Cut counts were taken with a scratch KLayout count (not committed) in the GDS of ``make layout`` on the same tree.
+Sheet and cut resistances are the kit's Magic extraction values, typical and high-resistance corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Typical
+     - High
+   * - Metal1
+     - 0.110 ohm/sq
+     - 0.135 ohm/sq
+   * - Metal2 to Metal5
+     - 0.088 ohm/sq
+     - 0.103 ohm/sq
+   * - TopMetal1
+     - 0.018 ohm/sq
+     - 0.021 ohm/sq
+   * - Cont
+     - 17 ohm
+     - 22 ohm
+   * - Via1 to Via4
+     - 9 ohm
+     - 20 ohm
+   * - TopVia1
+     - 2.2 ohm
+     - 4.0 ohm
+   * - TopVia2
+     - 1.1 ohm
+     - 2.2 ohm
+
+The Vmim cuts between TopMetal1 and the MIM are not listed in those values.
+There are 256 of them under a fixed MIM and 36 under a bank unit, so they are left out below.
+
+Fixed MIM
+~~~~~~~~~
+
+The path of XCfp runs from the tankp strap through the top plate to the bottom plate, then through its tab and TopMetal1 bar to the tankn strap.
+XCfn is the same path turned over.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Piece
+     - Drawn
+     - Typical (ohm)
+     - High (ohm)
+   * - TopVia2, strap to top plate
+     - 50 cuts
+     - 0.022
+     - 0.044
+   * - Metal5 bottom plate, fed along one edge
+     - 1/3 square
+     - 0.029
+     - 0.034
+   * - TopVia1, tab to bar
+     - 100 cuts
+     - 0.022
+     - 0.040
+   * - TopMetal1 bar, 4 um wide
+     - about 4.7 squares
+     - 0.085
+     - 0.099
+   * - TopVia2, bar to strap
+     - 8 cuts
+     - 0.138
+     - 0.275
+   * - Total
+     -
+     - 0.30
+     - 0.49
+
+The path stays under the 0.5 ohm budget, though only just at the high corner, where the eight TopVia2 cuts on the bar take half of it.
+A taller bar would add a row of cuts if the budget tightens.
+
+Bank unit
+~~~~~~~~~
+
+A unit's branch runs from the tankp strap through XCup, xp, the switch, xn and XCun to the tankn strap.
+The switch has five source and drain strips, three on xp and two on xn.
+
+- Via2 covers every strip over its full length, under a Metal3 finger per strip.
+- The xp fingers rise to a Metal3 plate above the switch and the xn fingers fall to one below it.
+- Metal4 over the same half of the switch picks up Via3 along the fingers and over the plate.
+- A column beside the switch, under the unit MIM's bottom plate, carries the largest Via3 array and the Via4 array.
+- xn is the half-turn of xp about the switch centre, so both sides have the same stack.
+
+The pull-up gates are tapped 0.85 um outward of the device centre, at the mirror image of the pull-down taps, so that the xp and xn columns have the same width.
+The switch gate leaves its bottom gate bar on Metal2 to the left of the fingers, because the xn plate covers the axis below the switch.
+
+Cut counts below were taken with a scratch KLayout count (not committed) on the GDS of ``make layout``, and they are the same in every unit.
+The Metal3 and Metal4 figures come from a scratch sheet solve of the drawn shapes (also not committed), with each cut as a resistor and the channel current shared among the strips by the fingers each strip serves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Piece
+     - xp side
+     - xn side
+     - Typical (ohm)
+     - High (ohm)
+   * - TopVia2, strap to top plate
+     - 16 cuts
+     - 16 cuts
+     - 0.14
+     - 0.28
+   * - Metal5 plate to the column
+     - about 0.15 square
+     - about 0.15 square
+     - 0.03
+     - 0.03
+   * - Via4, column to plate
+     - 120 cuts
+     - 120 cuts
+     - 0.15
+     - 0.33
+   * - Metal4 column and half-switch bar
+     - sheet solve
+     - sheet solve
+     - 0.05
+     - 0.06
+   * - Via3, fingers, plate and column
+     - 127 cuts
+     - 123 cuts
+     - 0.14
+     - 0.32
+   * - Metal3 fingers and plate
+     - sheet solve
+     - sheet solve
+     - 0.35
+     - 0.41
+   * - Via2 on the strips
+     - 27 cuts
+     - 18 cuts
+     - 0.83
+     - 1.85
+   * - Via1 on the strips (generator)
+     - 27 cuts
+     - 18 cuts
+     - 0.83
+     - 1.85
+   * - Cont on the strips (generator)
+     - 33 cuts
+     - 22 cuts
+     - 1.29
+     - 1.67
+   * - Total
+     -
+     -
+     - 3.8
+     - 6.8
+
+The contacts and vias between the plates and the channel (Cont up to Via4) add up to 3.25 ohm at typical, which is 8.1 % of the switch's 40 ohm, so the 10 % budget is met.
+With high-corner cut resistances they add up to 6.02 ohm, which is 9.4 % of the 64 ohm switch at ss_hot.
+Counting metal and TopVia2 as well, the branch wiring is 3.8 ohm (9.5 %) at typical and 6.8 ohm (10.6 %) at the high corner.
+
+Cont, Via1 and Via2 take 2.95 ohm of the typical figure and 5.37 ohm of the high one.
+The 4 um fingers leave room for one row of 11 contacts or 9 vias per strip, so these three levels can only come down with a different finger geometry in the schematic.
+The sheet solve also shows the Via3 cuts next to the fingers carrying more than their share, which adds about 0.07 ohm at typical to the count-based Via3 figure.
+
+Two 123 fF MIMs in series give 977 ohm of reactance at 2.65 GHz, the top of the band, so the branch Q is 22 with 43.8 ohm in series.
+Q stays at 20 or more at ff_hot as long as the switch there stays under 45 ohm.
+The switch's on-resistance at ff_hot was not simulated for this note, so the row is taken from the architecture's figure and the tune bench's amplitude at the high codes at ff_hot remains the check.
+
+The wider wiring adds capacitance on the plate nodes, which raises each unit's off-state capacitance.
+In ``signoff run signoff/core.toml --only drc,lvs,pex`` on this wiring, xp and xn each carry about 24.5 fF of extracted wiring capacitance, 11.0 fF of it between xp and xn, where the previous wiring had about 17.3 fF and 7.4 fF.
+Of the increase, about 2 fF on each node is the Metal4 over the switch, which lies under the bit lines, and the rest comes from the fingers, plates and columns.
+We kept that Metal4, because without it the Metal3 would add about 0.3 ohm to the branch.
+The corner frequencies under Extracted core were taken with the previous wiring, and the full ``signoff run signoff/core.toml`` with core_function was not repeated for this note.
