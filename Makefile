@@ -29,17 +29,18 @@ cases:
 # SWEEPS OUTSIDE CI
 # Each writes its figures under build/corners and a generated record into doc/.
 RANGE = $(shell $(PYTHON) sweeps/make_range.py --names)
+JOBS ?= 4
 
 corners: deps
 	$(PYTHON) sweeps/make_range.py
-	$(SIGNOFF) sim sweeps/range.toml osc tune --corner $(RANGE) --samples 0 --out build/corners/range
-	$(SIGNOFF) sim signoff/vco.toml osc --corner tt --samples 50 --seed 1 --out build/corners/mismatch
-	$(SIGNOFF) sim sweeps/range.toml startup startup_half_mv startup_double_mv startup_half_step --corner ss_cold --samples 0 --out build/corners/startup
+	$(SIGNOFF) sim -j $(JOBS) sweeps/range.toml osc tune --corner $(RANGE) --samples 0 --out build/corners/range
+	$(SIGNOFF) sim -j $(JOBS) signoff/vco.toml osc --corner tt --samples 50 --seed 1 --out build/corners/mismatch
+	$(SIGNOFF) sim -j $(JOBS) sweeps/range.toml startup startup_half_mv startup_double_mv startup_half_step --corner ss_cold --samples 0 --out build/corners/startup
 	$(PYTHON) sweeps/report.py corners build/corners $(RANGE) $$(git rev-parse --short HEAD)
 
 current-sweep: deps
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
-	$(SIGNOFF) sim signoff/vco.toml pn --corner tt,ss_hot --at ibias=35e-6,40e-6,45e-6,50e-6,55e-6 --out build/corners/current
+	$(SIGNOFF) sim -j $(JOBS) signoff/vco.toml pn --corner tt,ss_hot --at ibias=35e-6,40e-6,45e-6,50e-6,55e-6 --out build/corners/current
 	$(PYTHON) sweeps/report.py current build/corners doc/amplitude_current.png
 
 # DRAWN CORE
