@@ -33,7 +33,8 @@ JOBS ?= 4
 
 corners: deps
 	$(PYTHON) sweeps/make_range.py
-	$(SIGNOFF) sim -j $(JOBS) sweeps/range.toml osc tune --corner $(RANGE) --samples 0 --out build/corners/range
+	$(SIGNOFF) sim -j $(JOBS) sweeps/range.toml osc --corner $(RANGE) --samples 0 --out build/corners/osc
+	$(SIGNOFF) sim -j $(JOBS) sweeps/range.toml tune --corner $(RANGE) --samples 0 --out build/corners/tune
 	$(SIGNOFF) sim -j $(JOBS) signoff/vco.toml osc --corner tt --samples 50 --seed 1 --out build/corners/mismatch
 	$(SIGNOFF) sim -j $(JOBS) sweeps/range.toml startup startup_half_mv startup_double_mv startup_half_step --corner ss_cold --samples 0 --out build/corners/startup
 	$(PYTHON) sweeps/report.py corners build/corners $(RANGE) $$(git rev-parse --short HEAD)

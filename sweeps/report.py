@@ -11,7 +11,8 @@ FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.M)
 ROWS = [("function_corners", "osc", "f_ghz", 2.25, 2.65), ("band_low", "tune", "f_low_ghz", None, 2.400),
         ("band_high", "tune", "f_high_ghz", 2.4835, None), ("kvco", "tune", "kvco_max_mhz_v", None, 300),
         ("tank_amplitude", "tune", "tank_amp_v", 0.4, None), ("buffer_amplitude", "tune", "buf_amp_v", 0.2, None),
-        ("band_low_guard", "tune", "low_margin_mhz", 5, None)]
+        ("band_low_guard", "tune", "low_margin_mhz", 5, None), ("tail_headroom", "osc", "tail_headroom_mv", 80, None),
+        ("sink_headroom", "osc", "sink_headroom_mv", 50, None)]
 
 
 class ReportError(Exception):
@@ -53,7 +54,7 @@ def table(header, rows):
 # CORNER TABLE
 
 def corners(build, names):
-    osc, tune = runs(build / "range", "osc"), runs(build / "range", "tune")
+    osc, tune = runs(build / "osc", "osc"), runs(build / "tune", "tune")
     missing = [name for name in names if name not in osc or name not in tune]
     if missing:
         raise ReportError(f"no osc or tune run for {', '.join(missing)}")
@@ -67,7 +68,7 @@ def corners(build, names):
             if cells[-1].startswith("**"):
                 misses.append(f"{row} at {name}: {value:.4g}")
         rows.append(cells)
-    header = ["corner", "code", "f 0.6 V", "f 0.2 V", "f 1.0 V", "Kvco", "tank", "buffer", "guard"]
+    header = ["corner", "code", "f 0.6 V", "f 0.2 V", "f 1.0 V", "Kvco", "tank", "buffer", "guard", "tail", "sink"]
     return table(header, rows), misses
 
 
@@ -107,8 +108,11 @@ def corner_document(build, names, commit):
             " signoff/vco.toml simulates. Figures in bold miss the specification's limit.", "",
             "Whole range", "-----------", "",
             "Every process corner at 1.08 and 1.32 V and at -40 and 85 C, with the passives on the corner's own side"
-            " and crossed (wcs or bcs in the name). Frequencies are in GHz at the chosen code, Kvco in MHz/V,"
-            " amplitudes in V peak differential, and the guard in MHz under 2.400 GHz.", "", *lines, "",
+            " and crossed (wcs or bcs in the name). Frequencies are in GHz, at 0.6 V with the nominal code 4 (osc bench) and at"
+            " 0.2 and 1.0 V with the chosen code (tune bench), Kvco in MHz/V,"
+            " amplitudes in V peak differential, and the guard in MHz under 2.400 GHz. Tail and sink are the least"
+            " Vds - Vdsat of the tail and its cascode and of the buffer sinks in the osc bench, in mV, against the own"
+            " rows tail_headroom and sink_headroom.", "", *lines, "",
             "Mismatch", "--------", "",
             f"The osc bench at typical over {count} mismatch samples with seed 1.", "", *spread, "",
             "Start-up", "--------", "",
