@@ -72,7 +72,7 @@ At L of 0.42 um and above the MOS generator draws Metal2 strips that come within
 Extracted core
 --------------
 
-``signoff run signoff/core.toml`` on the uncommitted tree (base commit daa4003) ended SIGNOFF PASS: zero DRC errors, an LVS match, the planted fault caught by LVS, and core_function met at every corner.
+``signoff run signoff/core.toml`` in the CI run of commit 3865bc0 ended SIGNOFF PASS: zero DRC errors, an LVS match of 66 devices and 9 ports, the planted fault ``pair_gate_wrong_side`` caught by LVS, and core_function met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -80,18 +80,18 @@ Extracted core
    * - Corner
      - f0 at code 4, Vctrl 0.6 V (GHz)
    * - tt
-     - 2.367
+     - 2.4392
    * - ss_cold
-     - 2.331
+     - 2.4056
    * - ss_hot
-     - 2.314
+     - 2.3927
    * - ff_hot
-     - 2.403
+     - 2.4714
 
-The extracted wiring capacitance, summed over every pair of nets, is 158.0 fF on tankp, 159.1 fF on tankn and 119.8 fF on common.
-Of this, 34.8 fF lies between tankp and tankn, 56.8 fF and 56.3 fF between each tank and common (mostly finger to finger inside the pair) and 33.8 fF and 36.3 fF from each tank to vss.
-This replaces the schematic's 20 fF a side and 10 fF on common, so f0 fell further than the planned 1 to 2 %.
-The fixed MIM was not trimmed, because the row holds at every corner.
+The extracted wiring capacitance, summed over every pair of nets, is 157.4 fF on tankp, 158.3 fF on tankn and 119.8 fF on common (``make extract`` on commit 7122d4f, summed by a scratch count that is not committed).
+Of this, 34.2 fF lies between tankp and tankn, 56.8 fF and 56.3 fF between each tank and common (mostly finger to finger inside the pair) and 32.9 fF and 35.5 fF from each tank to vss.
+This replaces the schematic's estimated 12 fF a side, and together with the finger-by-finger simulation of the extracted devices it moved code 4 at tt from 2.5181 GHz on the schematic to 2.4392 GHz.
+The fixed MIM plates were trimmed from 20.85 um to 19.7 um square so that the band search still picks code 4 at typical.
 
 Wire resistance
 ---------------
@@ -265,4 +265,4 @@ The wider wiring adds capacitance on the plate nodes, which raises each unit's o
 In ``signoff run signoff/core.toml --only drc,lvs,pex`` on this wiring, xp and xn each carry about 24.5 fF of extracted wiring capacitance, 11.0 fF of it between xp and xn, where the previous wiring had about 17.3 fF and 7.4 fF.
 Of the increase, about 2 fF on each node is the Metal4 over the switch, which lies under the bit lines, and the rest comes from the fingers, plates and columns.
 We kept that Metal4, because without it the Metal3 would add about 0.3 ohm to the branch.
-The corner frequencies under Extracted core were taken with the previous wiring, and the full ``signoff run signoff/core.toml`` with core_function was not repeated for this note.
+The corner frequencies under Extracted core are from the CI run with this wiring.

@@ -1,27 +1,198 @@
 Design notes
 ============
 
-Each note is one failure met while the first cut was designed, with its cause and the fix.
-Unless a note names a signoff bench, the figures come from hand runs of scratch decks outside the project (the whole oscillator at typical, band code 4, Vctrl 0.6 V, with a simple stand-in for the bias and buffer), which are not committed.
+Each note is one failure met while the oscillator was designed, with its cause and the fix.
+A figure that names a signoff command or CI run can be made again from the commit it names.
+Figures marked exploratory come from hand runs of scratch decks that are not committed (most of them the whole oscillator at typical, band code 4, Vctrl 0.6 V, with a simple stand-in for the bias and buffer), and no committed run makes them.
+
+Pair too weak at slow, hot, low supply
+--------------------------------------
+The first cut used 64 um / 0.5 um a side.
+At ss MOS, 85 C and 1.08 V it ran at a gm/Id near 4.4, so gm at balance was about 8.4 mS against 2/Rp of 8.1 mS and the pair never switched fully.
+``signoff run signoff/vco.toml`` at commit 08e181f, the first with the ss_hot corner, printed a tank amplitude of 0.322 V and a phase-noise estimate of -110.85 dBc/Hz there.
+
+The pair is now 160 um / 0.2 um a side, drawn as two halves of 80 um with 16 fingers each.
+At the slow, hot corner this puts it in moderate inversion, and an exploratory .op of one lone side at 1.8 mA gave 19.2 mS of gm and 0.82 mS of gds.
+The shorter channel also sheds about as much gate capacitance as the wider device adds.
+The own row loop_gain prints gm of one side at balance times Rp over 2 at every corner, and in the CI run of commit 3865bc0 it gives 3.48 at tt, 4.87 at ss_cold, 2.42 at ss_hot and 2.80 at ff_hot, where the tank amplitude at ss_hot is now 0.541 V at its lowest over Vctrl.
+
+Amplitude against tail current
+------------------------------
+The NMOS-only pair swings about (2/π)·I·Rp, not the (4/π)·I·Rp of a complementary pair, so the tank amplitude follows the tail current almost in proportion.
+``make current-sweep`` runs the pn bench at tt and ss_hot with ibias from 35 to 55 uA, which sets the tail at 80 times ibias.
+
+.. image:: amplitude_current.png
+
+``make current-sweep`` on commit d1e9315 gave these figures (tail current taken as 80 times ibias).
+
+.. list-table::
+   :header-rows: 1
+
+   * - ibias (uA)
+     - Tail (mA)
+     - Tank at tt (V)
+     - L(1 MHz) at tt (dBc/Hz)
+     - Tank at ss_hot (V)
+     - L(1 MHz) at ss_hot (dBc/Hz)
+     - Loop gain at ss_hot
+   * - 35
+     - 2.8
+     - 0.561
+     - -120.9
+     - 0.472
+     - -118.9
+     - 2.14
+   * - 40
+     - 3.2
+     - 0.636
+     - -121.2
+     - 0.518
+     - -119.6
+     - 2.25
+   * - 45
+     - 3.6
+     - 0.710
+     - -121.4
+     - 0.582
+     - -120.2
+     - 2.42
+   * - 50
+     - 4.0
+     - 0.783
+     - -121.7
+     - 0.672
+     - -120.5
+     - 2.69
+   * - 55
+     - 4.4
+     - 0.880
+     - -121.9
+     - 0.734
+     - -120.7
+     - 2.86
+
+The amplitude grows almost in proportion to the current at both corners, so the pair stays current-limited over the whole range.
+The phase-noise estimate gains only 1.0 dB at tt and 1.8 dB at ss_hot from 2.8 to 4.4 mA. The Leeson term falls by about 4 dB over that range, but the gate-feed term stays near -126 dBc/Hz and the AM-to-PM term grows with current (at tt from -133.1 to -126.3 dBc/Hz), so above 4 mA the three terms are about equal.
+We keep 4 mA at 50 uA.
+At the low end of ibias (45 uA, the ss_hot corner) that leaves 0.58 V of tank and a loop gain of 2.42, while 35 uA would leave 0.47 V and 2.14, close to both rows.
+More current buys amplitude that no row needs and spends the power margin.
+
+Tail current follows its drain
+------------------------------
+With a plain tail device at 0.13 um the tail current moved by -11 % to +8 % over the corners (exploratory), because the diode's Vds (0.28 to 0.44 V) differs from the tail's drain voltage and the short channel has a strong output conductance.
+The mirror bench sweeps the tail drain over 0.45 to 1.0 V, the range of the common node over the corners, and prints the spread of the tail current.
+On the bias cell of commit 08e181f it gives 29 to 33 % (``signoff sim signoff/vco.toml mirror`` on that cell).
+
+The tail is now cascoded.
+XMcas (600 um / 0.2 um) sits between the tail drain and XMtail, and the reference has the matching XMrefcas, so XMtail and XMref see the same Vds.
+The cascode gate is set by an always-on leg with its own MIM, so it holds while en is low.
+In the CI run of commit 3865bc0 the mirror bench gives 2.60 % at tt, 2.16 % at ss_cold, 2.83 % at ss_hot and 2.72 % at ff_hot against the own row tail_drain_spread of 5 %.
+
+Phase-noise estimate
+--------------------
+The first pn bench took f3 as the pair device's own flicker corner from .noise, which added about 9 dB at 1 MHz.
+The bench now takes f3 = f1/f·(c0/crms)², where c0/crms is the ratio of the effective impulse-sensitivity function, worked out from the same transient as the tank waveform times the pair's gm over a period.
+The gm comes from a replica of one pair side driven by the node voltages of each time point, because device probes fail on the renumbered extracted core.
+The row's figure is the power sum of that Leeson term, the AM-to-PM term of the tail noise and the gate-feed term, and the device-corner form is printed beside it as a pessimistic bound.
+the CI run of commit 3865bc0 gives these terms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Row figure (dBc/Hz)
+     - Leeson
+     - AM-to-PM
+     - Gate feed
+     - Device-corner bound
+     - f3 (kHz)
+   * - tt
+     - -121.7
+     - -126.1
+     - -127.4
+     - -126.1
+     - -116.5
+     - 0.06
+   * - ss_cold
+     - -121.1
+     - -130.1
+     - -122.2
+     - -131.2
+     - -120.3
+     - 4.8
+   * - ss_hot
+     - -120.2
+     - -121.9
+     - -133.7
+     - -125.8
+     - -112.6
+     - 0.21
+   * - ff_hot
+     - -120.6
+     - -123.6
+     - -128.7
+     - -125.2
+     - -114.2
+     - 0.26
+
+The pair device's own flicker corner is 7.4 to 8.7 MHz, but the impulse-sensitivity ratio (c0/crms)² of 7.5·10⁻⁶ to 5.5·10⁻⁴ puts f3 far under 1 MHz, so the Leeson term is close to its thermal form.
+At ss_cold the AM-to-PM term dominates, and at the other corners the three terms lie within about 5 dB of each other.
+
+Buffer sinks short of headroom at slow-fast, hot, low supply
+------------------------------------------------------------
+An early range sweep of the osc bench on the schematic core, on an uncommitted tree between commits 576b60e and daa4003, printed 45.7 mV of sink headroom at sf MOS, 1.08 V, 85 C with fast passives, against the own row of 50 mV, and 50.7 mV at ss MOS there.
+The sinks' 0.1 V of rppd degeneration takes its headroom at the corner where the followers' outputs sit lowest.
+The degeneration resistors are now 10 um long in place of 13 um, about 77 mV, with the 13:1 ratio kept.
+``signoff sim sweeps/range.toml startup --corner sf_108_85_bcs`` then printed 57.2 mV, on an uncommitted tree with this change but before the fixed-MIM trim and the bank rewiring of commit 7363556.
+In the corner record (doc/corners.rst) the least sink headroom over the whole range is 56.6 mV at that corner, and the CI run of commit 3865bc0 gives 108.4 mV at ss_hot, the least of the CI corners.
+
+Layout moved the band
+---------------------
+The extracted wiring puts about 160 fF on each tank node, most of it finger to finger inside the pair and between each tank node and common, against the estimated 12 fF a side of the schematic.
+At tt, code 4 and 0.6 V the schematic without wire loads gives 2.5181 GHz and the extracted core 2.4392 GHz (``signoff sim signoff/vco.toml osc --corner tt``, with and without ``--schematic``, on commit 7363556), so the layout moved the band down by 79 MHz, 3.1 %.
+The fixed MIM plates went from 20.85 um to 19.7 um square to bring code 4 back to the centre of the band.
+
+Most of that move is not wiring.
+The extracted netlist holds every transistor finger as a device of its own (about 240 PSP instances), and signoff notes that finger-by-finger simulation carries up to 20 % more gate capacitance than one multi-finger instance.
+In an exploratory run of the tt osc deck over 30 ns, with the extracted fingers merged back into multi-finger devices by a scratch script and every wiring capacitance kept, f0 came out 59 MHz higher (2.4993 against 2.4404 GHz) and the run took half the time.
+We trim and sign off on the finger-by-finger netlist, so the band may sit up to about two codes higher than the figures here, and the band search then picks a code with more capacitance. At the fast-passive corners the search already picks code 6 or 7, so a higher band would widen the misses of the next note.
+
+Band coverage at slow MOS with fast passives (open)
+---------------------------------------------------
+The MIM's corners move its capacitance by ±10 %, and the MIM is about two thirds of the tank capacitance, so the passive corner alone moves the band by about ±80 MHz, close to three codes.
+At typical MOS the band search picks code 7 with fast passives and code 1 with slow ones (``make corners`` on commit 7122d4f, doc/corners.rst).
+Slow MOS raises the band by another 10 to 20 MHz, which cancels against slow passives at the CI corners ss_cold and ss_hot but adds to fast passives at the crossing.
+At 1.08 V the crossing runs out of codes.
+With code 7 at 0.2 V the band starts at 2.4122 GHz at ss MOS and -40 C, 2.4049 GHz at ss MOS and 85 C, and 2.4025 GHz at sf MOS and -40 C, against at most 2.400 GHz, and sf MOS at 85 C leaves 3.6 MHz of guard against the own row's 5 MHz.
+At 1.32 V the same crossings keep 5.1 MHz of guard or more.
+With the bank's three bits the codes run out on that side, because code 4 must stay the typical choice and each code's span leaves no room for a larger step (the narrowest span, 117.6 MHz at ss_132_m40_bcs, less 83.5 MHz and the 5 MHz guard, allows about 30 MHz, and the step is about 31 MHz).
+Moving the whole band down by the 10 MHz that still keeps code 4 at typical would not close a 17 MHz shortfall, so the case stays open in signoff/pending with its figures.
+The ways out are more tuning span in each code so that the step can grow, a smaller MIM share of the tank capacitance, or a nominal code of 3, and each changes the architecture.
+
+Tank straps too close on TopMetal2
+----------------------------------
+The first drawing had the tankp and tankn straps 4.4 um apart, and the project's own wide-line script (``make rules``) flagged TM2.bR, which asks for 5 um beside lines wider than 5 um.
+The straps are now 5 um apart and 9.9 um wide.
 
 Varactor tuned too steeply
 --------------------------
-A single varactor section with its gate on the tank gave 438 MHz/V in its steepest 0.1 V step and spent most of its 201 MHz span between 0.5 and 1.0 V.
+A single varactor section with its gate on the tank gave 438 MHz/V in its steepest 0.1 V step and spent most of its 201 MHz span between 0.5 and 1.0 V (exploratory).
 The cause is the narrow C-V step of an inversion-mode device, which lies near Vctrl = vdd - Vth and moves with both.
 We split the varactor into two sections of 68 um each.
 Section B is coupled through cap_cmim and biased at 0.68 vdd through rhigh, so its step lies about 0.35 V below section A's.
-The same hand run then gave 247 MHz/V and 145 MHz of span.
+The same exploratory deck then gave 247 MHz/V and 145 MHz of span.
+On the extracted core the steepest 0.1 V step is 255.8 MHz/V at ss_hot in the CI run of commit 3865bc0, and 269.0 MHz/V at ff MOS, 1.08 V, 85 C with slow passives in the corner record.
 
 Section B's gate feed was too noisy
 -----------------------------------
 With 1 Mohm feeds and 1.5 pF coupling plates the pn bench printed a bias-resistor term of -115 dBc/Hz at typical (``signoff sim signoff/vco.toml pn --corner tt`` on the first commit), as loud as the Leeson estimate.
 Part of that figure was the bench's own 10 kohm vctrl source, which moves both sections alike and belongs to the PLL, so the term is now taken with vctrl driven stiffly.
-The rest falls as 1/(R C^2) above the feed's corner, so the feeds are now 2 Mohm and the plates 3 pF, with about 3.4 pF on each gate.
-In the CI run of commit 30bef03 the pn bench prints -125.7 dBc/Hz at typical, -130.4 at ss_cold and -124.7 at ff_hot, an upper bound that gives each gate half the local Kvco.
+The rest falls as 1/(R C²) above the feed's corner, so the feeds are now 2 Mohm and the plates 3 pF, with about 3.4 pF on each gate.
+In the CI run of commit 30bef03 the pn bench printed -125.7 dBc/Hz at typical, an upper bound that gives each gate half the local Kvco.
 
 Gear integration read the amplitude low
 ---------------------------------------
-Runs with ``method=gear`` gave 0.665 V of tank amplitude where trapezoidal integration gave 0.705 V in the same run, because gear damps a lossless oscillation numerically.
+Runs with ``method=gear`` gave 0.665 V of tank amplitude where trapezoidal integration gave 0.705 V in the same exploratory deck, because gear damps a lossless oscillation numerically.
 Every bench uses trapezoidal integration with a step of 4 ps, a hundredth of a period.
 
 ``uic`` starts the kit's transistors from 0 V inside
@@ -38,42 +209,36 @@ The vector is now called ``loss``.
 
 An inductor sized for f0 does not break the tail filter
 -------------------------------------------------------
-Sizing the tail inductor to resonate the common node at f0 (12 nH) raised the filter bench's figure from 27 dB to 38 dB, because the larger series reactance blocks even more of the 2f0 current.
+Sizing the tail inductor to resonate the common node at f0 (12 nH) raised the filter figure from 27 dB to 38 dB in an exploratory run, because the larger series reactance blocks even more of the 2f0 current.
 It is a poor design for other reasons, but it can't serve as the planted fault of the tail filter row.
-The planted fault is a slip of the decimal point in the bypass plates (4.5 um for 45 um), which drops the figure to -5 dB.
+The planted fault is a slip of the decimal point in the bypass plates (4.5 um for 45 um), which the filter row catches.
 
 Pair flicker corner
 -------------------
-At L = 0.13 um and 2 mA the pair device's flicker corner in .noise of a lone device (hand run) is near 20 MHz, which adds about 13 dB to the Leeson estimate while f3 is taken as the device corner.
-At L = 0.5 um and 64 um per side it is 7.1 to 7.6 MHz over the corners (pn bench, CI run of commit 30bef03), at the cost of about 0.2 pF more on the tank, which the fixed MIM gave up.
+At L = 0.13 um and 2 mA the pair device's flicker corner in .noise of a lone device is near 20 MHz (exploratory).
+At L = 0.5 um and 64 um a side it was 7.1 to 7.6 MHz over the corners (pn bench, CI run of commit 30bef03).
+Since the phase-noise row now takes f3 from the impulse sensitivity, the device corner only sets the pessimistic bound, and the pair went back to 0.2 um for loop gain.
 
 Buffer mirror spread
 --------------------
-With a plain nbias diode at L = 0.3 um each sink drew 632 uA at typical and ranged from 0.24 to 0.58 mA over the corners.
+With a plain nbias diode at L = 0.3 um each sink drew 632 uA at typical and ranged from 0.24 to 0.58 mA over the corners (exploratory).
 The sinks sit 0.07 to 0.3 V away from the diode in Vds, and sg13_lv has a strong output conductance there.
-About 0.1 V of rppd degeneration with matched 13:1 resistors brought the ratio to 12.1, 13.3 and 14.4 against 13 at ss_cold, typical and ff_hot.
+Matched 13:1 rppd degeneration brought the ratio to 12.1, 13.3 and 14.4 against 13 at ss_cold, typical and ff_hot in the same exploratory deck.
 
 Wide sinks collapsed the buffer gain
 ------------------------------------
-Sinks of 320 um / 0.3 um met Vdsat of 0.1 V but put about 170 fF on each output, so the sink current slewed and the gain fell to 0.42 at ss_cold.
-The sinks are now 143 um / 0.13 um, which gives a gain of 0.635 at ss_cold.
-Their Vdsat (2 Id / gm) is 0.106 V at typical and 0.123 V at ff_hot, so the plan's 0.1 V holds at ss_cold only; the headroom row of 50 mV holds at every corner.
+Sinks of 320 um / 0.3 um met a Vdsat of 0.1 V but put about 170 fF on each output, so the sink current slewed and the gain fell to 0.42 at ss_cold (exploratory).
+The sinks are now 143 um / 0.13 um, which gave a gain of 0.635 at ss_cold in the same deck.
+The own row sink_headroom of 50 mV holds their Vds - Vdsat at every corner.
 
 Gate dip at enable
 ------------------
-With 51.5 pF on the tail gate the dip at enable was 4.9 mV, about 6 % of the tail current, and the falling tail drain doubled the charge drawn.
+With 51.5 pF on the tail gate the dip at enable was 4.9 mV, about 6 % of the tail current, and the falling tail drain doubled the charge drawn (exploratory).
 The filter capacitor is now 103 pF, and a 0.3 pF capacitor driven from a buffered copy of en returns most of the charge.
-The dip is now 2 to 3.4 mV over the corners, measured with the tail drain held at 0.4 V and with a pair stand-in.
-The compensation capacitor couples vdd into the gate by about 0.3 %.
+The exploratory deck, with the tail drain held at 0.4 V and with a pair stand-in, then gave 2 to 3.4 mV over the corners.
+The startup bench's own row tail_after_enable holds what is left, and the compensation capacitor couples vdd into the gate by about 0.3 %.
 
 Gate filter resistor noise
 --------------------------
-With 100 kohm and 51.5 pF the filter resistor gave 66 pA/sqrt(Hz) of tail noise at 1 MHz.
-That noise falls as 1/(C sqrt(R)) above the corner, so 200 kohm with 103 pF brings it to 24 pA/sqrt(Hz), under the tail device's own flicker noise.
-
-Tail current follows its drain (open)
--------------------------------------
-At ss_cold with the drain at 0.30 V the tail gives 3.23 mA, 11 % under 80 times the reference; at ff_hot it gives 8 % over.
-The diode's Vds (0.28 to 0.44 V) differs from the tail's drain voltage, and the short channel's output conductance turns that into current.
-A longer channel would help, but it raises the gate charge and the filter capacitor again.
-This is not fixed in the first cut; amplitude and power still hold at every corner.
+With 100 kohm and 51.5 pF the filter resistor gave 66 pA/sqrt(Hz) of tail noise at 1 MHz (exploratory).
+That noise falls as 1/(C sqrt(R)) above the corner, so 200 kohm with 103 pF brought it to 24 pA/sqrt(Hz), under the tail device's own flicker noise.

@@ -1,8 +1,10 @@
 Design review
 =============
 
-The plan was reviewed before any circuit work, and a second reading of the plan and the specification found three more cases later.
-Each finding below holds a failing case that was worked by hand, its severity, what we changed, and the run or test that now covers it.
+The plan was reviewed before any circuit work, and a second reading of the plan and the specification found three more cases later (R and S).
+The landed first cut was then run at corners outside CI and its drawn-core plan was read again (H), and the work on the corners and the drawn core found more (C).
+Each finding below holds its failing case, its severity, what we changed, and the run or test that now covers it.
+Runs named "CI" are the ``signoff run`` of ``signoff/vco.toml`` and ``signoff/core.toml`` inside ``.ci/run`` on a clean clone of commit 3865bc0 (24.6 minutes).
 No limit was eased for any of them.
 
 .. list-table::
@@ -28,12 +30,12 @@ No limit was eased for any of them.
      - Start-up from 1 mV could not happen as planned: the kick decays in about 1.3 ns while the bias filter brought the tail up over tens of ns, and ``.ic`` without ``uic`` put 0.33 mA in the inductor.
      - serious
      - The reference and the gate filter stay charged while en is low; en switches the tail through a series NMOS (12 mV at 4 mA). The startup bench starts from the disabled operating point with no inductor current and a 1 mV differential kick, with vntol 1 nV.
-     - startup bench prints start_mv beside t90_ns. The 0.5 mV and 2 mV starts and the halved step are not run yet.
+     - startup bench prints start_mv beside t90_ns and growth_ns. ``make corners`` runs the other starts and the halved step at ss_cold (doc/corners.rst): from 0.5 mV t90 moves by +0.42 ns against the expected +0.35 ns (growth 0.505 ns times ln 2), and the halved step moves it by 0.02 %, but from 2 mV it moves by only -0.01 ns. That last miss has no cause found yet and is listed in signoff/pending.
    * - R4
      - The device's own flicker corner stood in for Leeson's 1/f\ :sup:`3` corner, and the AM-to-PM term of tail noise near 1 MHz was left out.
      - serious
-     - The pn bench keeps the device corner as f3 (pessimistic), says so in its output, and prints each term and the AM-to-PM term from two runs at ibias +-5 %. The pair uses L = 0.5 um to hold its corner near 7 MHz.
-     - pn bench; ``tests/test_leeson.py`` holds the hand case of -121.7 dBc/Hz.
+     - First the device corner as f3 (pessimistic), with the AM-to-PM term from two runs at ibias +-5 % printed beside it. Replaced under H2 by f3 from the impulse sensitivity; the device-corner form is kept as a printed bound.
+     - pn bench in CI; ``tests/test_leeson.py`` holds the hand case of -121.7 dBc/Hz.
    * - R5
      - Headroom at ss_cold was about 100 mV short with the slow threshold, the cold shift and a 5 to 7 nH tail inductor.
      - moderate
@@ -47,8 +49,8 @@ No limit was eased for any of them.
    * - S1
      - No sign-off run uses the extracted core, so every row can pass on the schematic alone; 0.1 pF of layout capacitance moves the band by about two steps.
      - serious
-     - Not built yet. The drawn core gets a configuration of kind analog (DRC, LVS, extraction), and every bench of the locked rows then takes the extracted vco_core.
-     - Listed in signoff/pending under drawn_core and core_analog_configuration.
+     - The core is drawn (``layout/vco_core.tcl``), ``signoff/core.toml`` of kind analog holds it to zero DRC errors, an LVS match and core_function, and vco_core has its layout key in ``signoff/vco.toml``, so every bench takes the extracted core. The layout moved code 4 at tt down by 79 MHz, and the fixed MIM was trimmed from 20.85 to 19.7 um.
+     - CI, both configurations, every row at all four corners on the extracted core; the planted fault ``pair_gate_wrong_side`` fails LVS.
    * - S2
      - A slow gate filter can make the tail creep back after enable, so a 200 ns record under-reads both t90 and the settled power.
      - moderate
@@ -59,3 +61,99 @@ No limit was eased for any of them.
      - moderate
      - The search compares with 2.395 GHz. The band-select logic must use the same threshold and keep its total count error under 5 MHz; it is not built yet.
      - Own row band_low_guard (low margin at least 5 MHz) on the tune bench; the logic is listed in signoff/pending.
+
+Review of the first cut and of the drawn-core plan
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - At ss MOS, 85 C and 1.08 V the 64 um / 0.5 um pair ran at a gm/Id near 4.4, with about 8.4 mS at balance against 2/Rp of 8.1 mS. ``signoff run`` at commit 08e181f printed 0.322 V of tank amplitude and -110.85 dBc/Hz at ss_hot.
+     - serious
+     - Pair 160 um / 0.2 um a side in moderate inversion, drawn as four halves of 80 um. Own row loop_gain (at least 2) printed at every corner.
+     - CI at ss_hot (tune, startup, pn, loop_gain); ``make corners`` over the whole range.
+   * - H2
+     - f3 taken as the pair device's own flicker corner added about 9 dB at 1 MHz, and the AM-to-PM and gate-feed terms stood outside the row's figure.
+     - serious
+     - f3 = f1/f·(c0/crms)² from the effective impulse sensitivity of the same transient (``brisktank/isf.py``). The row's figure is the power sum of that Leeson term, l_ampm_dbc and l_bias_dbc; l_device_corner_dbc is printed as a bound.
+     - pn bench in CI; ``tests/test_isf.py`` (symmetric wave with c0 = 0, asymmetric wave worked by hand in both polarities, garbled input).
+   * - H3
+     - A bank about 75 um tall with ties only in the edge ring leaves switches 25 to 78 um from a tie, so LU.b fails.
+     - serious
+     - A substrate-tie column on the axis through the bank, beside the pull-up NWell; varactors at the bottom of their row beside the tie row.
+     - kit DRC in ``signoff/core.toml``; ``make rules`` prints LU.b worst 5.19 um against 20 um on the drawn core.
+   * - H4
+     - On the extracted core xcore.xtank.gbp becomes xcore.xtank_gbp and devices are renumbered, so the pn bench's own decks stop.
+     - serious
+     - Inner core nets come from one helper that follows the netlist in use (``brisktank.rig.core_net``); the pair's gm over a period comes from a replica driven by node voltages.
+     - pn bench on the extracted core in CI; ``tests/test_nets.py`` on the flat and hierarchical forms.
+   * - H5
+     - The plan called the first cut voltage-limited with the complementary pair's (4/π)·I·Rp. This pair gives (2/π)·I·Rp, 0.92 V against 0.82 V simulated, so it sits near its current limit.
+     - moderate
+     - Amplitude taken as (2/π)·I·Rp, and the chosen current shown by a sweep rather than assumed.
+     - ``make current-sweep`` (doc/amplitude_current.png and the design note on amplitude against tail current); own row loop_gain.
+   * - H6
+     - Dummies with the gate on vss and diffusion shared with the outer source stay as devices, and LVS fails.
+     - moderate
+     - Dummies with gate, drain and source on common.
+     - LVS in CI (66 devices and 9 ports match).
+   * - H7
+     - A 0.5 ohm budget for each bank branch can't be met, because the switch's contacts alone give about 1.3 ohm.
+     - moderate
+     - Each unit budgeted as switch plus wiring, cuts under 10 % of the switch and branch Q at least 20 at ff_hot. The first drawing gave 5.25 ohm of cuts (13 %), so the unit's wiring was redrawn with Via2 along every strip and large Via3 and Via4 arrays, for 3.25 ohm at typical (8.1 %) and 6.0 ohm with high-corner cuts against the 64 ohm ss_hot switch (9.4 %). The fixed MIM's path is 0.30 ohm (0.49 ohm high).
+     - The wire-resistance section of the drawn-core note (doc/core_layout.rst), from cut counts; the tune bench's amplitude at ff_hot in CI.
+
+Findings while closing the corners and drawing the core
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The plain 0.13 um tail followed its drain by -11 % to +8 % over the corners. The mirror bench gives 29 to 33 % over a tail drain of 0.45 to 1.0 V on the bias cell of commit 08e181f.
+     - moderate
+     - Tail and reference cascoded (XMcas, XMrefcas) with an always-on cascode bias.
+     - Own row tail_drain_spread (at most 5 %) on the mirror bench in CI; own row tail_headroom now covers the cascode too.
+   * - C2
+     - brisktank/band.py kept the rejected rule nearest_centre_code as dead code in the product.
+     - minor
+     - Moved into ``tests/test_band.py``, the only user.
+     - ``tests/test_band.py``.
+   * - C3
+     - Design notes quoted hand runs of scratch decks that are not in the project as if a bench made them.
+     - minor
+     - Each such figure is marked exploratory in the design notes, and every other figure names the command and commit that made it.
+     - No test. Each figure in the notes carries its command and commit or the word exploratory.
+   * - C4
+     - An early range sweep on the schematic core printed 45.7 mV of sink headroom at sf MOS, 1.08 V, 85 C with fast passives, against the own row of 50 mV.
+     - moderate
+     - Sink and nbias degeneration 10 um long in place of 13 um (about 77 mV), ratio kept.
+     - ``make corners`` (tail and sink columns of doc/corners.rst); own row sink_headroom in CI.
+   * - C5
+     - The first drawing put the TopMetal2 tank straps 4.4 um apart, under the 5 um of TM2.bR beside wide lines.
+     - moderate
+     - Straps 9.9 um wide and 5 um apart.
+     - ``make rules`` (TM2.bR worst 5.0 um, no violation) and the kit DRC in CI.
+   * - C6
+     - The extracted wiring (about 160 fF on each tank node) moves code 4 at tt down by 79 MHz, from 2.5181 GHz on the schematic to 2.4392 GHz (osc at tt with and without ``--schematic``, commit 7363556). With the first cut's 20.85 um fixed MIM the extracted core gave 2.3668 GHz (an uncommitted tree just before that commit), so function_typical missed.
+     - serious
+     - Fixed MIM trimmed to 19.7 um square, which gives 2.4392 GHz at code 4 and code 4 chosen at tt.
+     - osc and tune benches at tt in CI (function_typical and the printed code).
+   * - C7
+     - ``make corners`` on commit 7122d4f: at 1.08 V, slow MOS with fast passives needs more capacitance than code 7 gives. The band starts at 2.4122 GHz (ss, -40 C), 2.4049 GHz (ss, 85 C) and 2.4025 GHz (sf, -40 C) against at most 2.400 GHz, and sf at 85 C keeps only 3.6 MHz of the 5 MHz guard. The MIM's ±10 % moves the band by about three codes, and slow MOS adds 10 to 20 MHz on the same side.
+     - serious
+     - None yet. Code 4 must stay the typical choice, which allows only about 10 MHz of shift, and each code's span leaves no room for a larger step. Needs more span per code, a smaller MIM share of the tank or another nominal code. Listed in signoff/pending with each figure.
+     - ``make corners`` (doc/corners.rst); the CI corners hold (ss_cold and ss_hot have slow passives, ff_hot fast ones).

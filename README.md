@@ -3,6 +3,7 @@
 brisktank is a 2.4 GHz LC VCO hard macro on IHP SG13G2 for the local oscillator of a low-power transceiver.
 It is an NMOS cross-coupled oscillator whose tail current reaches the pair through a tail filter: a cap_cmim bypass at the tail drain and a 3 nH inductor to the pair's common source, which resonates that node at 2f0, so tail noise near 2f0 is not mixed into phase noise beside the carrier.
 Every transistor is sg13_lv, and both inductors are lumped models outside the drawn core.
+The core (the pair, both varactor sections, the fixed MIM and the band bank) is drawn in Magic, and every bench simulates its extracted netlist; the bias, tail filter and buffer are still schematics with estimated wire loads.
 
 ```
  vdd ──────────┬───────────────────────────────┐
@@ -11,42 +12,50 @@ Every transistor is sg13_lv, and both inductors are lumped models outside the dr
      tankp ────┴──── tankn ────────┐           │
        │  vco_core                  │      vco_buffer ── outp, outn (30 fF each)
        │   vco_tank: varactors A and B, fixed MIM, band bank ── vctrl, b2 b1 b0
-       │   vco_pair: cross-coupled NMOS
+       │   vco_pair: cross-coupled NMOS, 160 um / 0.2 um a side
        └──────── common ────────────┘           │
                    │                            │ nbias
           ind_tail 3 nH, Q 8 (resonates common at 2f0)
                    │                            │
   vco_tailfilter:  tail ── 9.1 pF bypass ── vss │
                    │                            │
-  vco_bias: tail x80 ── en switch ── RC gate filter ── diode ── ibias 50 uA
+  vco_bias: cascode ── tail x80 ── en switch ── RC gate filter ── diode ── ibias 50 uA
 ```
 
 ## Results
 
-All figures are from the schematic with estimated wire loads; no layout is drawn yet.
-Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, slow passives) and ff_hot (1.32 V, 85 C, fast passives).
-The worst value over the corners that the row names is given.
-The figures are from the `signoff run signoff/vco.toml` inside `.ci/run` on a clean clone of commit d89812a, whose table is left in `build/signoff/vco/spec/table.md`.
+Every figure below is from the `signoff run` of `signoff/vco.toml` inside `.ci/run` on a clean clone of commit 3865bc0 (CI took 24.6 minutes), whose table is left in `build/signoff/vco/spec/table.md`.
+vco_core is simulated from its extracted layout in every bench, while vco_bias, vco_tailfilter and vco_buffer are still schematics with estimated wire loads, so signoff labels each row "met on the schematic".
+Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, slow passives, ibias 45 uA), ss_hot (1.08 V, 85 C, slow passives, ibias 45 uA) and ff_hot (1.32 V, 85 C, fast passives, ibias 55 uA).
+Every transistor row is met at all four corners, and the worst value over the corners that the row names is given.
 
 | row | limit | worst | where | bench |
 |---|---|---|---|---|
-| frequency, nominal code 4, 0.6 V, typical | 2.400 to 2.4835 GHz | 2.4421 GHz | tt | osc |
-| frequency, nominal code, every corner | 2.25 to 2.65 GHz | 2.4103 GHz | ss_cold | osc |
-| frequency over mismatch, 10 samples | 2.400 to 2.4835 GHz | 2.4440 GHz | tt | osc |
-| tank amplitude over mismatch, 10 samples | at least 0.4 V | 0.771 V | tt | osc |
-| band low edge, Vctrl 0.2 V, chosen code | at most 2.400 GHz | 2.3910 GHz | ss_cold (code 2) | tune |
-| band high edge, Vctrl 1.0 V, chosen code | at least 2.4835 GHz | 2.5106 GHz | ff_hot (code 6) | tune |
-| Kvco, 0.1 V steps | at most 300 MHz/V | 238.8 MHz/V | ff_hot | tune |
-| tank amplitude over 0.2 to 1.0 V | at least 0.4 V | 0.675 V | ff_hot | tune |
-| buffer output into 30 fF per side | at least 0.2 V | 0.449 V | ss_cold | tune |
-| start-up to 90 %, from 1 mV | at most 100 ns (stretch 50 ns) | 13.3 ns | ss_cold | startup |
-| tail filter attenuation at 2f0 | at least 12 dB | 24.0 dB | ff_hot | filter |
-| phase noise at 1 MHz, Leeson estimate (model) | at most -112 dBc/Hz (stretch -118) | -114.6 dBc/Hz | ff_hot | pn |
-| power, bias and buffer included | at most 7.5 mW | 6.61 mW | tt | startup |
+| frequency, nominal code 4, 0.6 V, typical | 2.400 to 2.4835 GHz | 2.4392 GHz | tt | osc |
+| frequency, nominal code 4, every corner | 2.25 to 2.65 GHz | 2.3927 GHz | ss_hot | osc |
+| frequency over mismatch, 10 samples | 2.400 to 2.4835 GHz | 2.4379 GHz | tt | osc |
+| tank amplitude over mismatch, 10 samples | at least 0.4 V | 0.739 V | tt | osc |
+| band low edge, Vctrl 0.2 V, chosen code | at most 2.400 GHz | 2.3838 GHz | ff_hot (code 6) | tune |
+| band high edge, Vctrl 1.0 V, chosen code | at least 2.4835 GHz | 2.5040 GHz | ss_cold (code 2) | tune |
+| Kvco, 0.1 V steps | at most 300 MHz/V | 255.8 MHz/V | ss_hot | tune |
+| tank amplitude over 0.2 to 1.0 V | at least 0.4 V | 0.541 V | ss_hot | tune |
+| buffer output into 30 fF per side | at least 0.2 V | 0.388 V | ss_hot | tune |
+| start-up to 90 %, from 1 mV | at most 100 ns (stretch 50 ns) | 9.36 ns | ss_cold | startup |
+| tail filter attenuation at 2f0 | at least 12 dB | 25.1 dB | ff_hot | filter |
+| phase noise at 1 MHz, Leeson estimate (model) | at most -112 dBc/Hz (stretch -118) | -120.2 dBc/Hz | ss_hot | pn |
+| power, bias and buffer included | at most 7.5 mW | 6.28 mW | tt | startup |
 
-The stretch phase-noise row is missed at tt and ff_hot; ss_cold gives -120.5 dBc/Hz.
-The Leeson estimate takes f3 as the pair device's own flicker corner from .noise (7.1 to 7.6 MHz), which is pessimistic and adds about 9 dB.
-The Verilog-A model and the band-select logic are not built, so their rows stand open in `signoff/pending`.
+The own rows hold as well: band guard at least 16.2 MHz (limit 5), loop gain at least 2.42 (limit 2, at ss_hot), tail shortfall after enable at most 3.5 % (limit 5), tail headroom at least 93.6 mV (limit 80), tail drain spread at most 2.83 % (limit 5) and sink headroom at least 108.4 mV (limit 50).
+Both stretch rows are met.
+The phase-noise figure is the power sum of the Leeson term with f3 from the impulse sensitivity, the AM-to-PM term and the gate-feed term, and the pn bench prints each term and the pessimistic device-corner bound (-112.6 dBc/Hz at ss_hot).
+
+`signoff run signoff/core.toml` in the same run ended SIGNOFF PASS on the drawn core: zero DRC errors, an LVS match, the planted layout fault caught, and f0 at code 4 from 2.3927 GHz (ss_hot) to 2.4714 GHz (ff_hot).
+The layout moved code 4 at tt down by 79 MHz, from 2.5181 GHz on the schematic to 2.4392 GHz extracted, so the fixed MIM was trimmed from 20.85 um to 19.7 um square and the search still picks code 4 at typical.
+doc/core_layout.rst describes the drawing and its wire resistance.
+
+Outside CI, `make corners` (doc/corners.rst) finds every row met over the whole range except the band's low edge where slow MOS meets fast passives at 1.08 V: code 7 starts at 2.4122 GHz at ss MOS and -40 C, 2.4049 GHz at ss MOS and 85 C and 2.4025 GHz at sf MOS and -40 C, against at most 2.400 GHz, and sf MOS at 85 C keeps only 3.6 MHz of the 5 MHz guard.
+These cases, and a 2 mV start-up check whose t90 did not move as expected, stand in `signoff/pending` with their figures.
+The Verilog-A model and the band-select logic are not built, so their rows stand open there too.
 
 ## Getting started
 
@@ -56,10 +65,23 @@ make typical
 ```
 
 `make typical` runs the whole oscillator at typical and prints its frequency, tank and buffer amplitude and supply current.
-`make test` is what CI runs: pytest, then `signoff run signoff/vco.toml` whole.
+`make test` is what CI runs: pytest, `make layout`, then `signoff run` of `signoff/vco.toml` and of `signoff/core.toml`.
 
-The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool.
+The project needs ngspice 45, Magic, KLayout's Python module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool.
 Only the last line of `signoff run`, SIGNOFF PASS, is signed off; SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, which CI prints.
+
+| target | what it does |
+|---|---|
+| `make layout` | draws vco_core with `layout/vco_core.tcl` into `build/layout/vco_core.mag` and `.gds`, adds the resistor layers that Magic leaves out, and runs `make rules` |
+| `make rules` | the project's own LU.b and wide-line spacing measurement (`layout/kit_rules.py`) on the GDS, worst distance and violation count for each rule |
+| `make extract` | `signoff extract` of vco_core into `build/extracted/vco_core.spice` |
+| `make layout-png` | redraws `doc/vco_core_layout.png` from the GDS |
+| `make corners` | osc and tune over the whole range (40 corners), osc over 50 mismatch samples, the three start-up checks, then writes `doc/corners.rst` |
+| `make current-sweep` | pn at tt and ss_hot with ibias from 35 to 55 uA, then writes `doc/amplitude_current.png` |
+| `make cases` | writes the pytest inputs in `tests/cases` |
+
+`JOBS` sets how many runs a sweep starts at once (4 unless given). For the corner record of commit 3865bc0 the osc runs took 26 minutes and the tune runs 76 minutes with 5 jobs, the mismatch samples 71 minutes with 3 and the start-up checks 17 minutes, so `make corners` takes about three hours here.
+That record was made by the commands of `make corners` on the design of commit 3865bc0 (its circuit and layout files are those of commit 7363556), with the mismatch and start-up steps started by hand beside the tune step to use the idle cores.
 
 ## Ports
 
@@ -86,8 +108,10 @@ The search is `brisktank.band.choose_code`, run bit by bit, and every command be
 | folder | contents |
 |---|---|
 | ip/ | one block a file: vco_bias, vco_pair, vco_tank, vco_tailfilter, vco_buffer, vco_core, vco and the inductor models |
-| benches/ | the plain ngspice decks osc and filter |
+| layout/ | `vco_core.tcl` (the drawn core), the resistor-layer fix-up, the own rule script and the PNG plot |
+| benches/ | the plain ngspice decks osc, filter and mirror |
 | brisktank/ | measurement code and the command benches tune, startup and pn |
-| signoff/ | the configuration, the locked limits and the open items |
-| tests/ | pytest, the inputs it uses in tests/cases (written by make_cases.py) and the planted fault |
-| doc/ | the design review and the design notes |
+| signoff/ | `vco.toml` (the oscillator on the extracted core), `core.toml` (the drawn core), the locked limits and the open items |
+| sweeps/ | the whole-range corner list (`range.toml`, written by `make_range.py`) and the report that writes `doc/corners.rst` and the current plot |
+| tests/ | pytest, the inputs it uses in tests/cases (written by `make_cases.py` and `make_layout_cases.py`) and the planted faults |
+| doc/ | the design review, the design notes, the drawn core with its wire resistance, and the corner record |
