@@ -54,7 +54,7 @@ The layout moved code 4 at tt down by 79 MHz, from 2.5181 GHz on the schematic t
 doc/core_layout.rst describes the drawing and its wire resistance.
 
 Outside CI, `make corners` (doc/corners.rst) finds every row met over the whole range except the band's low edge where slow MOS meets fast passives at 1.08 V: code 7 starts at 2.4122 GHz at ss MOS and -40 C, 2.4049 GHz at ss MOS and 85 C and 2.4025 GHz at sf MOS and -40 C, against at most 2.400 GHz, and sf MOS at 85 C keeps only 3.6 MHz of the 5 MHz guard.
-These cases, and a 2 mV start-up check whose t90 did not move as expected, stand in `signoff/pending` with their figures.
+These cases, and a 2 mV start-up check whose t90 did not move as expected (the bench's t90 moves in whole periods), stand in `signoff/pending` with their figures.
 The Verilog-A model and the band-select logic are not built, so their rows stand open there too.
 
 ## Getting started
