@@ -76,7 +76,16 @@ def settling_time(t, v, final, start, fraction=0.9):
     first = low[-1] + 1 if len(low) else 0
     if centres[first] < start:
         raise MeasureError(f"settled at {centres[first]:.4g} s, before start at {start:.4g} s")
-    return float(centres[first] - start)
+
+    # Interpolate between the last low period and the first settled one, so the time is not held to whole periods
+    settled = centres[first]
+    if first > 0:
+        before, after = amp[first - 1], amp[first]
+        share = (fraction * final - before) / (after - before)
+        settled = centres[first - 1] + share * (centres[first] - centres[first - 1])
+    if settled < start:
+        raise MeasureError(f"settled at {settled:.4g} s, before start at {start:.4g} s")
+    return float(settled - start)
 
 
 def worst_step_slope(x, y):

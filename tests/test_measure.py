@@ -284,3 +284,13 @@ def test_growth_time_bad_input_fails():
         growth_time(t, v, 1e9, 2e9)
     with pytest.raises(MeasureError, match="need 4"):
         growth_time(t, v, 2e-3, 5e-3)
+
+
+def test_settling_resolves_less_than_a_period():
+    tau = 1.2 * PERIOD
+
+    def grown(start):
+        return lambda t: np.minimum(1.0, start * np.exp(t / tau))
+
+    times = [settling_time(*growing_sine(grown(start), periods=60), final=1.0, start=0.0) for start in (1e-3, 2e-3)]
+    assert times[0] - times[1] == pytest.approx(tau * np.log(2), rel=0.2)
