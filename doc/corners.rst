@@ -1,7 +1,7 @@
 Corners outside CI
 ==================
 
-Written by ``sweeps/report.py`` from ``make corners`` on commit 3865bc0, on the netlists that signoff/vco.toml simulates. Figures in bold miss the specification's limit.
+Written by ``sweeps/report.py`` from ``make corners`` on commit 27c5954, on the netlists that signoff/vco.toml simulates. Figures in bold miss the specification's limit.
 
 Whole range
 -----------
@@ -73,10 +73,10 @@ The startup bench at ss_cold with three other starts and steps.
 =================  ===================  ========  =========================
 start              measured start (mV)  t90 (ns)  growth time constant (ns)
 =================  ===================  ========  =========================
-1 mV               1.002                9.36      0.505
-0.5 mV             0.501                9.78      0.504
-2 mV               2.005                9.35      0.506
-1 mV, step halved  1.003                9.36      0.505
+1 mV               1.002                9.34      0.505
+0.5 mV             0.501                9.64      0.504
+2 mV               2.005                9.05      0.506
+1 mV, step halved  1.003                9.34      0.505
 =================  ===================  ========  =========================
 
 Misses

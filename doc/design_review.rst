@@ -30,7 +30,7 @@ No limit was eased for any of them.
      - Start-up from 1 mV could not happen as planned: the kick decays in about 1.3 ns while the bias filter brought the tail up over tens of ns, and ``.ic`` without ``uic`` put 0.33 mA in the inductor.
      - serious
      - The reference and the gate filter stay charged while en is low; en switches the tail through a series NMOS (12 mV at 4 mA). The startup bench starts from the disabled operating point with no inductor current and a 1 mV differential kick, with vntol 1 nV.
-     - startup bench prints start_mv beside t90_ns and growth_ns. ``make corners`` runs the other starts and the halved step at ss_cold (doc/corners.rst): from 0.5 mV t90 moves by +0.42 ns against the expected +0.35 ns (growth 0.505 ns times ln 2), and the halved step moves it by 0.02 %, but from 2 mV it moves by only -0.01 ns. The bench takes t90 at the centre of the first settled period, so it moves in whole periods of 0.42 ns and can't resolve a 0.35 ns shift. In an exploratory count of the same three waveforms at their half-period peaks (a scratch script, not committed), the 2 mV start reaches 10, 50 and 90 % of the final amplitude 0.42 ns early each time. The check stays listed in signoff/pending until the settling time is taken between periods.
+     - startup bench prints start_mv beside t90_ns and growth_ns. ``make corners`` runs the other starts and the halved step at ss_cold (doc/corners.rst): t90 moves by +0.30 ns from 0.5 mV and by -0.29 ns from 2 mV, against ±0.35 ns (growth 0.505 ns times ln 2), and by 0.07 % with the step halved. The first record moved in whole periods (+0.42 and -0.01 ns), because t90 was taken at a period centre, so ``measure.settling_time`` now interpolates between periods and a test holds the ln 2 shift.
    * - R4
      - The device's own flicker corner stood in for Leeson's 1/f\ :sup:`3` corner, and the AM-to-PM term of tail noise near 1 MHz was left out.
      - serious

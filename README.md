@@ -54,7 +54,7 @@ The layout moved code 4 at tt down by 79 MHz, from 2.5181 GHz on the schematic t
 doc/core_layout.rst describes the drawing and its wire resistance.
 
 Outside CI, `make corners` (doc/corners.rst) finds every row met over the whole range except the band's low edge where slow MOS meets fast passives at 1.08 V: code 7 starts at 2.4122 GHz at ss MOS and -40 C, 2.4049 GHz at ss MOS and 85 C and 2.4025 GHz at sf MOS and -40 C, against at most 2.400 GHz, and sf MOS at 85 C keeps only 3.6 MHz of the 5 MHz guard.
-These cases, and a 2 mV start-up check whose t90 did not move as expected (the bench's t90 moves in whole periods), stand in `signoff/pending` with their figures.
+These cases stand in `signoff/pending` with their figures.
 The Verilog-A model and the band-select logic are not built, so their rows stand open there too.
 
 ## Getting started
@@ -81,7 +81,7 @@ Only the last line of `signoff run`, SIGNOFF PASS, is signed off; SIGNOFF OPEN m
 | `make cases` | writes the pytest inputs in `tests/cases` |
 
 `JOBS` sets how many runs a sweep starts at once (4 unless given). For the corner record of commit 3865bc0 the osc runs took 26 minutes and the tune runs 76 minutes with 5 jobs, the mismatch samples 71 minutes with 3 and the start-up checks 17 minutes, so `make corners` takes about three hours here.
-That record was made by the commands of `make corners` on the design of commit 3865bc0 (its circuit and layout files are those of commit 7363556), with the mismatch and start-up steps started by hand beside the tune step to use the idle cores.
+That record was made by the commands of `make corners` on the design of commit 3865bc0 (its circuit and layout files are those of commit 7363556), with the mismatch and start-up steps started by hand beside the tune step to use the idle cores, and the start-up step run again on commit 27c5954 after its settling time was made to resolve less than a period.
 
 ## Ports
 
