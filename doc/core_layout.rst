@@ -72,7 +72,7 @@ At L of 0.42 um and above the MOS generator draws Metal2 strips that come within
 Extracted core
 --------------
 
-``signoff run signoff/core.toml`` in the CI run of commit 3865bc0 ended SIGNOFF PASS: zero DRC errors, an LVS match of 66 devices and 9 ports, the planted fault ``pair_gate_wrong_side`` caught by LVS, and core_function met at every corner.
+``signoff run signoff/core.toml`` in the CI run of commit 83ba4b1 ended SIGNOFF PASS: zero DRC errors, an LVS match of 66 devices and 9 ports, the planted fault ``pair_gate_wrong_side`` caught by LVS, and core_function met at every corner.
 
 .. list-table::
    :header-rows: 1

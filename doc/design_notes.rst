@@ -14,7 +14,7 @@ At ss MOS, 85 C and 1.08 V it ran at a gm/Id near 4.4, so gm at balance was abou
 The pair is now 160 um / 0.2 um a side, drawn as two halves of 80 um with 16 fingers each.
 At the slow, hot corner this puts it in moderate inversion, and an exploratory .op of one lone side at 1.8 mA gave 19.2 mS of gm and 0.82 mS of gds.
 The shorter channel also sheds about as much gate capacitance as the wider device adds.
-The own row loop_gain prints gm of one side at balance times Rp over 2 at every corner, and in the CI run of commit 3865bc0 it gives 3.48 at tt, 4.87 at ss_cold, 2.42 at ss_hot and 2.80 at ff_hot, where the tank amplitude at ss_hot is now 0.541 V at its lowest over Vctrl.
+The own row loop_gain prints gm of one side at balance times Rp over 2 at every corner, and in the CI run of commit 83ba4b1 it gives 3.48 at tt, 4.87 at ss_cold, 2.42 at ss_hot and 2.80 at ff_hot, where the tank amplitude at ss_hot is now 0.541 V at its lowest over Vctrl.
 
 Amplitude against tail current
 ------------------------------
@@ -86,7 +86,7 @@ On the bias cell of commit 08e181f it gives 29 to 33 % (``signoff sim signoff/vc
 The tail is now cascoded.
 XMcas (600 um / 0.2 um) sits between the tail drain and XMtail, and the reference has the matching XMrefcas, so XMtail and XMref see the same Vds.
 The cascode gate is set by an always-on leg with its own MIM, so it holds while en is low.
-In the CI run of commit 3865bc0 the mirror bench gives 2.60 % at tt, 2.16 % at ss_cold, 2.83 % at ss_hot and 2.72 % at ff_hot against the own row tail_drain_spread of 5 %.
+In the CI run of commit 83ba4b1 the mirror bench gives 2.60 % at tt, 2.16 % at ss_cold, 2.83 % at ss_hot and 2.72 % at ff_hot against the own row tail_drain_spread of 5 %.
 
 Phase-noise estimate
 --------------------
@@ -94,7 +94,7 @@ The first pn bench took f3 as the pair device's own flicker corner from .noise, 
 The bench now takes f3 = f1/f·(c0/crms)², where c0/crms is the ratio of the effective impulse-sensitivity function, worked out from the same transient as the tank waveform times the pair's gm over a period.
 The gm comes from a replica of one pair side driven by the node voltages of each time point, because device probes fail on the renumbered extracted core.
 The row's figure is the power sum of that Leeson term, the AM-to-PM term of the tail noise and the gate-feed term, and the device-corner form is printed beside it as a pessimistic bound.
-the CI run of commit 3865bc0 gives these terms.
+the CI run of commit 83ba4b1 gives these terms.
 
 .. list-table::
    :header-rows: 1
@@ -144,7 +144,7 @@ An early range sweep of the osc bench on the schematic core, on an uncommitted t
 The sinks' 0.1 V of rppd degeneration takes its headroom at the corner where the followers' outputs sit lowest.
 The degeneration resistors are now 10 um long in place of 13 um, about 77 mV, with the 13:1 ratio kept.
 ``signoff sim sweeps/range.toml startup --corner sf_108_85_bcs`` then printed 57.2 mV, on an uncommitted tree with this change but before the fixed-MIM trim and the bank rewiring of commit 7363556.
-In the corner record (doc/corners.rst) the least sink headroom over the whole range is 56.6 mV at that corner, and the CI run of commit 3865bc0 gives 108.4 mV at ss_hot, the least of the CI corners.
+In the corner record (doc/corners.rst) the least sink headroom over the whole range is 56.6 mV at that corner, and the CI run of commit 83ba4b1 gives 108.4 mV at ss_hot, the least of the CI corners.
 
 Layout moved the band
 ---------------------
@@ -181,7 +181,7 @@ The cause is the narrow C-V step of an inversion-mode device, which lies near Vc
 We split the varactor into two sections of 68 um each.
 Section B is coupled through cap_cmim and biased at 0.68 vdd through rhigh, so its step lies about 0.35 V below section A's.
 The same exploratory deck then gave 247 MHz/V and 145 MHz of span.
-On the extracted core the steepest 0.1 V step is 255.8 MHz/V at ss_hot in the CI run of commit 3865bc0, and 269.0 MHz/V at ff MOS, 1.08 V, 85 C with slow passives in the corner record.
+On the extracted core the steepest 0.1 V step is 255.8 MHz/V at ss_hot in the CI run of commit 83ba4b1, and 269.0 MHz/V at ff MOS, 1.08 V, 85 C with slow passives in the corner record.
 
 Section B's gate feed was too noisy
 -----------------------------------

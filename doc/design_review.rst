@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit work, and a second reading of the plan and the specification found three more cases later (R and S).
 The landed first cut was then run at corners outside CI and its drawn-core plan was read again (H), and the work on the corners and the drawn core found more (C).
 Each finding below holds its failing case, its severity, what we changed, and the run or test that now covers it.
-Runs named "CI" are the ``signoff run`` of ``signoff/vco.toml`` and ``signoff/core.toml`` inside ``.ci/run`` on a clean clone of commit 3865bc0 (24.6 minutes).
+Runs named "CI" are the ``signoff run`` of ``signoff/vco.toml`` and ``signoff/core.toml`` inside ``.ci/run`` on a clean clone of commit 83ba4b1 (25.6 minutes).
 No limit was eased for any of them.
 
 .. list-table::

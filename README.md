@@ -24,7 +24,7 @@ The core (the pair, both varactor sections, the fixed MIM and the band bank) is 
 
 ## Results
 
-Every figure below is from the `signoff run` of `signoff/vco.toml` inside `.ci/run` on a clean clone of commit 3865bc0 (CI took 24.6 minutes), whose table is left in `build/signoff/vco/spec/table.md`.
+Every figure below is from the `signoff run` of `signoff/vco.toml` inside `.ci/run` on a clean clone of commit 83ba4b1 (CI took 25.6 minutes), whose table is left in `build/signoff/vco/spec/table.md`.
 vco_core is simulated from its extracted layout in every bench, while vco_bias, vco_tailfilter and vco_buffer are still schematics with estimated wire loads, so signoff labels each row "met on the schematic".
 Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, slow passives, ibias 45 uA), ss_hot (1.08 V, 85 C, slow passives, ibias 45 uA) and ff_hot (1.32 V, 85 C, fast passives, ibias 55 uA).
 Every transistor row is met at all four corners, and the worst value over the corners that the row names is given.
@@ -40,7 +40,7 @@ Every transistor row is met at all four corners, and the worst value over the co
 | Kvco, 0.1 V steps | at most 300 MHz/V | 255.8 MHz/V | ss_hot | tune |
 | tank amplitude over 0.2 to 1.0 V | at least 0.4 V | 0.541 V | ss_hot | tune |
 | buffer output into 30 fF per side | at least 0.2 V | 0.388 V | ss_hot | tune |
-| start-up to 90 %, from 1 mV | at most 100 ns (stretch 50 ns) | 9.36 ns | ss_cold | startup |
+| start-up to 90 %, from 1 mV | at most 100 ns (stretch 50 ns) | 9.34 ns | ss_cold | startup |
 | tail filter attenuation at 2f0 | at least 12 dB | 25.1 dB | ff_hot | filter |
 | phase noise at 1 MHz, Leeson estimate (model) | at most -112 dBc/Hz (stretch -118) | -120.2 dBc/Hz | ss_hot | pn |
 | power, bias and buffer included | at most 7.5 mW | 6.28 mW | tt | startup |
@@ -80,8 +80,8 @@ Only the last line of `signoff run`, SIGNOFF PASS, is signed off; SIGNOFF OPEN m
 | `make current-sweep` | pn at tt and ss_hot with ibias from 35 to 55 uA, then writes `doc/amplitude_current.png` |
 | `make cases` | writes the pytest inputs in `tests/cases` |
 
-`JOBS` sets how many runs a sweep starts at once (4 unless given). For the corner record of commit 3865bc0 the osc runs took 26 minutes and the tune runs 76 minutes with 5 jobs, the mismatch samples 71 minutes with 3 and the start-up checks 17 minutes, so `make corners` takes about three hours here.
-That record was made by the commands of `make corners` on the design of commit 3865bc0 (its circuit and layout files are those of commit 7363556), with the mismatch and start-up steps started by hand beside the tune step to use the idle cores, and the start-up step run again on commit 27c5954 after its settling time was made to resolve less than a period.
+`JOBS` sets how many runs a sweep starts at once (4 unless given). For the corner record in doc/corners.rst the osc runs took 26 minutes and the tune runs 76 minutes with 5 jobs, the mismatch samples 71 minutes with 3 and the start-up checks 13 to 17 minutes, so `make corners` takes about three hours here.
+That record was made by the commands of `make corners` on the circuit and layout files of commit 7363556, which later commits leave unchanged, with the mismatch and start-up steps started by hand beside the tune step to use the idle cores, and the start-up step run again on commit 27c5954 after its settling time was made to resolve less than a period.
 
 ## Ports
 
