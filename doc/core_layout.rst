@@ -14,6 +14,11 @@ Floorplan
 ---------
 
 The tile is mirror-symmetric about a vertical axis, with tankp on the left and tankn on the right.
+The pair, both varactor sections, the coupling MIMs, the gate feeds, the bank plates and the tank straps are mirrored about that axis.
+A few parts are not.
+The bank's pull-downs sit left of the axis beside the tie column and its pull-ups right of it in their NWell, and each unit's switch wiring and the fixed MIMs' bars are turned half a turn rather than mirrored, which gives both sides the same shapes and cut counts.
+XCd and the section-B divider sit at the upper left and the right edge.
+An XOR of the GDS with its mirror image (a scratch KLayout count, not committed) leaves 154 um² of Activ, 2088 um² of Metal5, 1600 um² of MIM and 1697 um² of TopMetal1 unmatched, and none of TopMetal2. The MIM part is XCd alone, most of the metal part is XCd and the fixed-MIM bars, and the Activ part is the bank's pull devices and their ties.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 Corners outside CI
 ==================
 
-Written by ``sweeps/report.py`` from ``make corners`` on commit 27c5954, on the netlists that signoff/vco.toml simulates. Figures in bold miss the specification's limit.
+Written by ``sweeps/report.py`` from ``make corners`` on commit 27c5954, on the netlists that signoff/vco.toml simulates: vco_core extracted from its layout, the other blocks as schematics with estimated wire loads. Figures in bold miss the specification's limit.
 
 Whole range
 -----------

@@ -3,6 +3,7 @@ Design notes
 
 Each note is one failure met while the oscillator was designed, with its cause and the fix.
 A figure that names a signoff command or CI run can be made again from the commit it names.
+Signoff figures from commit 7363556 on are on vco_core extracted from its layout, with the other blocks as schematics, and earlier ones are on schematics alone; the phase-noise figures are model estimates from those runs.
 Figures marked exploratory come from hand runs of scratch decks that are not committed (most of them the whole oscillator at typical, band code 4, Vctrl 0.6 V, with a simple stand-in for the bias and buffer), and no committed run makes them.
 
 Pair too weak at slow, hot, low supply
@@ -173,6 +174,19 @@ Tank straps too close on TopMetal2
 ----------------------------------
 The first drawing had the tankp and tankn straps 4.4 um apart, and the project's own wide-line script (``make rules``) flagged TM2.bR, which asks for 5 um beside lines wider than 5 um.
 The straps are now 5 um apart and 9.9 um wide.
+
+Bank-unit wiring over its budget
+--------------------------------
+The first drawing of the bank units put 5.25 ohm of contacts and vias in series with each switch, 13 % of its 40 ohm against the budget of 10 %, because Via2 covered only half of each source and drain strip and the Via3 and Via4 stacks had 24 to 36 cuts a level.
+The unit wiring was redrawn with Via2 along every strip under its own Metal3 finger and about 120 cuts a level in the Via3 and Via4 columns, which gives 3.25 ohm (8.1 %) at typical.
+The counts are in the wire-resistance section of the drawn-core note.
+
+Start-up time moved in whole periods
+------------------------------------
+The startup bench took t90 at the centre of the first period whose amplitude reached 90 %, so it moved in steps of one period (0.42 ns).
+Starts of 0.5 and 2 mV, which should move t90 by about ±0.35 ns (growth 0.505 ns times ln 2), gave +0.42 and -0.01 ns in the first corner record.
+The settling time is now interpolated between the last low period and the first settled one, and a test with a known exponential start checks the ln 2 shift.
+The same checks then gave +0.30 and -0.29 ns (corner record, doc/corners.rst).
 
 Varactor tuned too steeply
 --------------------------

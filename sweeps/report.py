@@ -105,7 +105,8 @@ def corner_document(build, names, commit):
     spread, sample_misses, count = mismatch(build)
     text = ["Corners outside CI", "==================", "",
             f"Written by ``sweeps/report.py`` from ``make corners`` on commit {commit}, on the netlists that"
-            " signoff/vco.toml simulates. Figures in bold miss the specification's limit.", "",
+            " signoff/vco.toml simulates: vco_core extracted from its layout, the other blocks as schematics with"
+            " estimated wire loads. Figures in bold miss the specification's limit.", "",
             "Whole range", "-----------", "",
             "Every process corner at 1.08 and 1.32 V and at -40 and 85 C, with the passives on the corner's own side"
             " and crossed (wcs or bcs in the name). Frequencies are in GHz, at 0.6 V with the nominal code 4 (osc bench) and at"
