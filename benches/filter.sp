@@ -2,15 +2,15 @@
 .param ibias=50u
 
 * SOURCES
-* Both copies share the supply and the control pins. Band code 4, Vctrl 0.6 V.
+* Both copies share the supply and the control pins. Band code 3, Vctrl 0.6 V.
 vsupply vdd 0 {vdd}
 ven en_drive 0 {vdd}
 ren en_drive en 1k
-vb2 b2_drive 0 {vdd}
+vb2 b2_drive 0 0
 rb2 b2_drive b2 1k
-vb1 b1_drive 0 0
+vb1 b1_drive 0 {vdd}
 rb1 b1_drive b1 1k
-vb0 b0_drive 0 0
+vb0 b0_drive 0 {vdd}
 rb0 b0_drive b0 1k
 vtune vctrl_drive 0 0.6
 rtune vctrl_drive vctrl 10k

@@ -1,8 +1,8 @@
 .subckt vco_tank vdd vss tankp tankn vctrl b2 b1 b0
 * FIXED CAPACITANCE
 * Two plates in antiparallel keep the bottom-plate load equal on both sides.
-XCfp tankp tankn cap_cmim w=19.7u l=19.7u $ sets the band centre with the bank at code 4
-XCfn tankn tankp cap_cmim w=19.7u l=19.7u $ mirror of XCfp
+XCfp tankp tankn cap_cmim w=19.8u l=19.8u $ sets the band centre with the bank at code 3
+XCfn tankn tankp cap_cmim w=19.8u l=19.8u $ mirror of XCfp
 
 * VARACTORS
 * Inversion mode, source and drain on vctrl, bulk on vss. Section A has its gate on the tank, at vdd.
@@ -35,9 +35,9 @@ Xb2d vdd vss tankp tankn b2 vco_bank_unit
 
 .subckt vco_bank_unit vdd vss tankp tankn b
 * SWITCHED PAIR
-XCup tankp xp cap_cmim w=9u l=9u $ 123 fF, 62 fF differential with the switch on
-XCun tankn xn cap_cmim w=9u l=9u $ mirror of XCup
-XMs xp b xn vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u $ about 40 ohm, branch Q 25
+XCup tankp xp cap_cmim w=9u l=9.9u $ 135 fF, 68 fF differential with the switch on
+XCun tankn xn cap_cmim w=9u l=9.9u $ mirror of XCup
+XMs xp b xn vss sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u $ about 35 ohm, branch Q 22 at the top of the band
 
 * PULL-DOWNS AND PULL-UPS
 * Weak devices, so that their resistance does not load the tank. Off, the plates sit at vdd and the switch junctions stay reverse biased.

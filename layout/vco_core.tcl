@@ -3,7 +3,7 @@ set pair_w 80            ;# each half, um
 set pair_l 0.2
 set pair_nf 16
 set dummy_nf 2
-set fixed_w 19.7        ;# XCfp, XCfn
+set fixed_w 19.8        ;# XCfp, XCfn
 set var_w 68
 set var_l 0.5
 set var_nf 16
@@ -13,15 +13,17 @@ set res_w 0.5
 set rd1_l 31
 set rd2_l 66
 set feed_l 676
-set unit_w 9             ;# bank unit MIMs
-set switch_w 16
+set unit_w 9             ;# bank unit MIMs, across
+set unit_l 9.9           ;# and along the stack
+set switch_w 18
 set switch_l 0.13
 set switch_nf 4
 set pull_w 0.3
 set pull_l 4
 
 # FLOORPLAN
-set unit_pitch 10.8
+set unit_pitch 11.7
+set switch_y 5.4         ;# switch centre above the unit's lower edge
 set bank_units {b2 b1 b2 b0 b2 b1 b2}
 set bit_x {b2 -1.2 b1 0 b0 1.2}
 set plate_gap 2.2        ;# bank plates start this far from the axis
@@ -144,7 +146,7 @@ set up_cell [mos sg13_lv_pmos $pull_w $pull_l 1]
 set fixed_cell [magic::gencell_makecell sg13g2::cap_cmim w $fixed_w l $fixed_w]
 set couple_cell [magic::gencell_makecell sg13g2::cap_cmim w $couple_w l $couple_w]
 set filter_cell [magic::gencell_makecell sg13g2::cap_cmim w $filter_w l $filter_w]
-set unit_cell [magic::gencell_makecell sg13g2::cap_cmim w $unit_w l $unit_w]
+set unit_cell [magic::gencell_makecell sg13g2::cap_cmim w $unit_w l $unit_l]
 set feed_seg [expr {double($feed_l) / $feed_segments}]
 set feed_cell [magic::gencell_makecell sg13g2::rhigh w $res_w l $feed_seg nx $feed_segments guard 0 bar 0 vias 0]
 set rd1_cell [magic::gencell_makecell sg13g2::rppd w $res_w l $rd1_l nx 1 guard 0 bar 0 vias 0]
@@ -373,10 +375,11 @@ tie $tie_x1 $bank_y $tie_x2 $top_y
 set k 0
 foreach bit $bank_units {
     set y0 [expr {$bank_y + $k * $unit_pitch}]
-    set yc [expr {$y0 + $unit_pitch / 2.0}]
+    set yc [expr {$y0 + $switch_y}]
+    set ym [expr {$y0 + $unit_pitch / 2.0}]
     set unit Xb$k
-    place $unit_cell ${unit}_XCup [expr {-$plate_cx}] $yc
-    place $unit_cell ${unit}_XCun $plate_cx $yc
+    place $unit_cell ${unit}_XCup [expr {-$plate_cx}] $ym
+    place $unit_cell ${unit}_XCun $plate_cx $ym
     place $switch_cell ${unit}_XMs 0 $yc
     place $down_cell ${unit}_XMdp $down_x [expr {$y0 + 8.9}]
     place $down_cell ${unit}_XMdn $down_x [expr {$y0 + 1.9}]
@@ -454,7 +457,7 @@ foreach bit $bank_units {
 
     # Top plates up to the straps
     set half_top [expr {$unit_w / 2.0 - 0.2}]
-    mirror_rect via6 [expr {$plate_cx - $half_top}] [expr {$yc - $half_top}] [expr {$plate_cx + $half_top}] [expr {$yc + $half_top}]
+    mirror_rect via6 [expr {$plate_cx - $half_top}] [expr {$ym - $half_top}] [expr {$plate_cx + $half_top}] [expr {$ym + $half_top}]
     incr k
 }
 

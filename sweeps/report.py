@@ -80,7 +80,7 @@ def mismatch(build):
     amplitude = np.array([run["tank_amp_v"] for run in samples.values()])
     header = ["figure", "least", "mean", "greatest", "sigma"]
     rows = [[label, f"{values.min():.4f}", f"{values.mean():.4f}", f"{values.max():.4f}", f"{values.std(ddof=1):.4f}"]
-            for label, values in (("f at code 4, 0.6 V (GHz)", frequency), ("tank amplitude (V)", amplitude))]
+            for label, values in (("f at code 3, 0.6 V (GHz)", frequency), ("tank amplitude (V)", amplitude))]
     misses = [f"function_mismatch sample {name}: {run['f_ghz']:.4g} GHz" for name, run in samples.items()
               if not 2.400 <= run["f_ghz"] <= 2.4835]
     misses += [f"amplitude_mismatch sample {name}: {run['tank_amp_v']:.4g} V" for name, run in samples.items()
@@ -109,7 +109,7 @@ def corner_document(build, names, commit):
             " estimated wire loads. Figures in bold miss the specification's limit.", "",
             "Whole range", "-----------", "",
             "Every process corner at 1.08 and 1.32 V and at -40 and 85 C, with the passives on the corner's own side"
-            " and crossed (wcs or bcs in the name). Frequencies are in GHz, at 0.6 V with the nominal code 4 (osc bench) and at"
+            " and crossed (wcs or bcs in the name). Frequencies are in GHz, at 0.6 V with the nominal code 3 (osc bench) and at"
             " 0.2 and 1.0 V with the chosen code (tune bench), Kvco in MHz/V,"
             " amplitudes in V peak differential, and the guard in MHz under 2.400 GHz. Tail and sink are the least"
             " Vds - Vdsat of the tail and its cascode and of the buffer sinks in the osc bench, in mV, against the own"
