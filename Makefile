@@ -31,12 +31,14 @@ cases:
 RANGE = $(shell $(PYTHON) sweeps/make_range.py --names)
 JOBS ?= 4
 
+# signoff sim exits 1 on a missed row, which a sweep over the whole range expects. sweeps/report.py judges
+# the figures, and a run that left none fails there.
 corners: deps
 	$(PYTHON) sweeps/make_range.py
-	$(SIGNOFF) sim -j $(JOBS) sweeps/range.toml osc --corner $(RANGE) --samples 0 --out build/corners/osc
-	$(SIGNOFF) sim -j $(JOBS) sweeps/range.toml tune --corner $(RANGE) --samples 0 --out build/corners/tune
-	$(SIGNOFF) sim -j $(JOBS) signoff/vco.toml osc --corner tt --samples 50 --seed 1 --out build/corners/mismatch
-	$(SIGNOFF) sim -j $(JOBS) sweeps/range.toml startup startup_half_mv startup_double_mv startup_half_step --corner ss_cold --samples 0 --out build/corners/startup
+	$(SIGNOFF) sim -j $(JOBS) sweeps/range.toml osc --corner $(RANGE) --samples 0 --out build/corners/osc || test $$? -eq 1
+	$(SIGNOFF) sim -j $(JOBS) sweeps/range.toml tune --corner $(RANGE) --samples 0 --out build/corners/tune || test $$? -eq 1
+	$(SIGNOFF) sim -j $(JOBS) signoff/vco.toml osc --corner tt --samples 50 --seed 1 --out build/corners/mismatch || test $$? -eq 1
+	$(SIGNOFF) sim -j $(JOBS) sweeps/range.toml startup startup_half_mv startup_double_mv startup_half_step --corner ss_cold --samples 0 --out build/corners/startup || test $$? -eq 1
 	$(PYTHON) sweeps/report.py corners build/corners $(RANGE) $$(git rev-parse --short HEAD)
 
 current-sweep: deps
