@@ -8,7 +8,7 @@ Every device is a generator cell placed at a position computed from the sizes at
 
 .. image:: vco_core_layout.png
 
-The tile is 164.4 um wide and 134.3 um tall (22083 um² in the signoff figure).
+The tile is 164.4 um wide and 139.6 um tall (22955 um² in the signoff figure).
 
 Floorplan
 ---------
@@ -18,7 +18,7 @@ The pair, both varactor sections, the coupling MIMs, the gate feeds, the bank pl
 A few parts are not.
 The bank's pull-downs sit left of the axis beside the tie column and its pull-ups right of it in their NWell, and each unit's switch wiring and the fixed MIMs' bars are turned half a turn rather than mirrored, which gives both sides the same shapes and cut counts.
 XCd and the section-B divider sit at the upper left and the right edge.
-An XOR of the GDS with its mirror image (a scratch KLayout count, not committed) leaves 154 um² of Activ, 2088 um² of Metal5, 1600 um² of MIM and 1697 um² of TopMetal1 unmatched, and none of TopMetal2. The MIM part is XCd alone, most of the metal part is XCd and the fixed-MIM bars, and the Activ part is the bank's pull devices and their ties.
+An XOR of the GDS of commit 9847ff3 with its mirror image (a scratch KLayout count, not committed) leaves 164 um² of Activ, 2107 um² of Metal5, 1600 um² of MIM and 1719 um² of TopMetal1 unmatched on each side, and none of TopMetal2. The MIM part is XCd alone, most of the metal part is XCd and the fixed-MIM bars, and the Activ part is the bank's pull devices and their ties.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ An XOR of the GDS with its mirror image (a scratch KLayout count, not committed)
    * - fixed MIM
      - XCfp left and XCfn right; XCfp's bottom plate leaves at the top and XCfn's at the bottom, each on a TopMetal1 bar to the far strap
    * - band bank
-     - seven units b2 b1 b2 b0 b2 b1 b2 at 10.8 um pitch; plates left and right of the axis, the switch on the axis, pull-downs on its left beside the substrate-tie column, pull-ups on its right in an NWell column with its n-tap
+     - seven units b2 b1 b2 b0 b2 b1 b2 at 11.7 um pitch; plates left and right of the axis, the switch on the axis, pull-downs on its left beside the substrate-tie column, pull-ups on its right in an NWell column with its n-tap
    * - beside the bank
      - XCcp and XCcn just above the section-B varactors, whose gates rise straight into the bottom plates; the rhigh gate feeds at the outer edges in 16 straight segments each, XCd above XCcp, the divider at the right edge
    * - varactors
@@ -102,7 +102,7 @@ Wire resistance
 ---------------
 
 Extraction is capacitance only, so the series resistance of the capacitor branches is counted here from the drawn cuts and squares.
-Cut counts were taken with a scratch KLayout count (not committed) in the GDS of ``make layout`` on the same tree.
+Cut counts were taken with a scratch KLayout count (not committed) in the GDS of ``make layout`` on commit 9847ff3.
 Sheet and cut resistances are the kit's Magic extraction values, typical and high-resistance corner.
 
 .. list-table::
@@ -134,7 +134,7 @@ Sheet and cut resistances are the kit's Magic extraction values, typical and hig
      - 2.2 ohm
 
 The Vmim cuts between TopMetal1 and the MIM are not listed in those values.
-There are 256 of them under a fixed MIM and 36 under a bank unit, so they are left out below.
+There are 256 of them under a fixed MIM and 42 under a bank unit, so they are left out below.
 
 Fixed MIM
 ~~~~~~~~~
@@ -158,9 +158,9 @@ XCfn is the same path turned over.
      - 0.029
      - 0.034
    * - TopVia1, tab to bar
-     - 100 cuts
-     - 0.022
-     - 0.040
+     - 114 cuts
+     - 0.019
+     - 0.035
    * - TopMetal1 bar, 4 um wide
      - about 4.7 squares
      - 0.085
@@ -171,7 +171,7 @@ XCfn is the same path turned over.
      - 0.275
    * - Total
      -
-     - 0.30
+     - 0.29
      - 0.49
 
 The path stays under the 0.5 ohm budget, though only just at the high corner, where the eight TopVia2 cuts on the bar take half of it.
@@ -224,50 +224,54 @@ The Metal3 and Metal4 figures come from a scratch sheet solve of the drawn shape
      - 0.05
      - 0.06
    * - Via3, fingers, plate and column
-     - 127 cuts
-     - 123 cuts
-     - 0.14
-     - 0.32
+     - 119 cuts
+     - 115 cuts
+     - 0.15
+     - 0.34
    * - Metal3 fingers and plate
      - sheet solve
      - sheet solve
      - 0.35
      - 0.41
    * - Via2 on the strips
-     - 27 cuts
-     - 18 cuts
-     - 0.83
-     - 1.85
-   * - Via1 on the strips (generator)
-     - 27 cuts
-     - 18 cuts
-     - 0.83
-     - 1.85
-   * - Cont on the strips (generator)
-     - 33 cuts
-     - 22 cuts
-     - 1.29
+     - 30 cuts
+     - 20 cuts
+     - 0.75
      - 1.67
+   * - Via1 on the strips (generator)
+     - 30 cuts
+     - 20 cuts
+     - 0.75
+     - 1.67
+   * - Cont on the strips (generator)
+     - 39 cuts
+     - 26 cuts
+     - 1.09
+     - 1.41
    * - Total
      -
      -
-     - 3.8
-     - 6.8
+     - 3.5
+     - 6.2
 
-The contacts and vias between the plates and the channel (Cont up to Via4) add up to 3.25 ohm at typical, which is 8.1 % of the switch's 40 ohm, so the 10 % budget is met.
-With high-corner cut resistances they add up to 6.02 ohm, which is 9.4 % of the 64 ohm switch at ss_hot.
-Counting metal and TopVia2 as well, the branch wiring is 3.8 ohm (9.5 %) at typical and 6.8 ohm (10.6 %) at the high corner.
+The switch is 18 um wide in four 4.5 um fingers.
+Its on-resistance, from a single-device operating point in ngspice with the gate at vdd and 10 mV across it (a scratch deck, not committed), is 35.0 ohm at tt, 35.7 ohm at ff_hot and 48.5 ohm at ss_hot.
 
-Cont, Via1 and Via2 take 2.95 ohm of the typical figure and 5.37 ohm of the high one.
-The 4 um fingers leave room for one row of 11 contacts or 9 vias per strip, so these three levels can only come down with a different finger geometry in the schematic.
+The contacts and vias between the plates and the channel (Cont up to Via4) add up to 2.89 ohm at typical, which is 8.3 % of the switch's 35.0 ohm, so the 10 % budget is met at typical.
+With high-corner cut resistances they add up to 5.42 ohm, which is 11.2 % of the switch at ss_hot, so the budget is missed there when the high cut values and the slow switch are taken together.
+The 16 um switch of the earlier drawing missed it in the same way (6.02 ohm against 55.0 ohm, 10.9 %, from the same scratch deck), which the earlier note hid by taking the architecture's 64 ohm for the switch.
+Counting metal and TopVia2 as well, the branch wiring is 3.5 ohm at typical and 6.2 ohm at the high corner.
+The Metal3 figure is the sheet solve of the earlier drawing, with 4 um fingers, and was not solved again for the 4.5 um fingers.
+
+Cont, Via1 and Via2 take 2.59 ohm of the typical figure and 4.75 ohm of the high one.
+The 4.5 um fingers leave room for one row of 13 contacts or 10 vias per strip, so these three levels can only come down with a different finger geometry in the schematic.
 The sheet solve also shows the Via3 cuts next to the fingers carrying more than their share, which adds about 0.07 ohm at typical to the count-based Via3 figure.
 
-Two 123 fF MIMs in series give 977 ohm of reactance at 2.65 GHz, the top of the band, so the branch Q is 22 with 43.8 ohm in series.
-Q stays at 20 or more at ff_hot as long as the switch there stays under 45 ohm.
-The switch's on-resistance at ff_hot was not simulated for this note, so the row is taken from the architecture's figure and the tune bench's amplitude at the high codes at ff_hot remains the check.
+Two 135 fF MIMs in series give 890 ohm of reactance at 2.65 GHz, the top of the band, so at ff_hot the branch Q is 22.7 with the switch and the typical wiring (39.2 ohm) and 21.2 with the high-corner wiring (41.9 ohm).
+The tune bench's amplitude at the high codes at ff_hot remains the check.
 
 The wider wiring adds capacitance on the plate nodes, which raises each unit's off-state capacitance.
-In ``signoff run signoff/core.toml --only drc,lvs,pex`` on this wiring, xp and xn each carry about 24.5 fF of extracted wiring capacitance, 11.0 fF of it between xp and xn, where the previous wiring had about 17.3 fF and 7.4 fF.
+In ``signoff run signoff/core.toml --only drc,lvs,pex`` on commit 9847ff3, xp and xn each carry about 25.7 fF of extracted wiring capacitance, 12.2 fF of it between xp and xn, where the 16 um switch had about 24.5 fF and 11.0 fF and the first wiring about 17.3 fF and 7.4 fF.
 Of the increase, about 2 fF on each node is the Metal4 over the switch, which lies under the bit lines, and the rest comes from the fingers, plates and columns.
 We kept that Metal4, because without it the Metal3 would add about 0.3 ohm to the branch.
 The corner frequencies under Extracted core are from the CI run with this wiring.

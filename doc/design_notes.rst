@@ -5,6 +5,7 @@ Each note is one failure met while the oscillator was designed, with its cause a
 A figure that names a signoff command or CI run can be made again from the commit it names.
 Signoff figures from commit 7363556 on are on vco_core extracted from its layout, with the other blocks as schematics, and earlier ones are on schematics alone; the phase-noise figures are model estimates from those runs.
 Figures marked exploratory come from hand runs of scratch decks that are not committed (most of them the whole oscillator at typical, band code 4, Vctrl 0.6 V, with a simple stand-in for the bias and buffer), and no committed run makes them.
+The nominal band code was 4 until commit 9847ff3 and is 3 from there on.
 
 Pair too weak at slow, hot, low supply
 --------------------------------------
@@ -145,30 +146,65 @@ An early range sweep of the osc bench on the schematic core, on an uncommitted t
 The sinks' 0.1 V of rppd degeneration takes its headroom at the corner where the followers' outputs sit lowest.
 The degeneration resistors are now 10 um long in place of 13 um, about 77 mV, with the 13:1 ratio kept.
 ``signoff sim sweeps/range.toml startup --corner sf_108_85_bcs`` then printed 57.2 mV, on an uncommitted tree with this change but before the fixed-MIM trim and the bank rewiring of commit 7363556.
-In the corner record (doc/corners.rst) the least sink headroom over the whole range is 56.6 mV at that corner, and the CI run of commit 83ba4b1 gives 108.4 mV at ss_hot, the least of the CI corners.
+In the corner record of commit 719b278 (doc/corners.rst) the least sink headroom over the whole range is 55.3 mV at that corner, and the CI run of commit 83ba4b1 gives 108.4 mV at ss_hot, the least of the CI corners.
 
 Layout moved the band
 ---------------------
 The extracted wiring puts about 160 fF on each tank node, most of it finger to finger inside the pair and between each tank node and common, against the estimated 12 fF a side of the schematic.
 At tt, code 4 and 0.6 V the schematic without wire loads gives 2.5181 GHz and the extracted core 2.4392 GHz (``signoff sim signoff/vco.toml osc --corner tt``, with and without ``--schematic``, on commit 7363556), so the layout moved the band down by 79 MHz, 3.1 %.
-The fixed MIM plates went from 20.85 um to 19.7 um square to bring code 4 back to the centre of the band.
+The fixed MIM plates went from 20.85 um to 19.7 um square to bring code 4 back to the centre of the band, and later to 19.8 um with the bank change of the next note.
 
 Most of that move is not wiring.
 The extracted netlist holds every transistor finger as a device of its own (about 240 PSP instances), and signoff notes that finger-by-finger simulation carries up to 20 % more gate capacitance than one multi-finger instance.
 In an exploratory run of the tt osc deck over 30 ns, with the extracted fingers merged back into multi-finger devices by a scratch script and every wiring capacitance kept, f0 came out 59 MHz higher (2.4993 against 2.4404 GHz) and the run took half the time.
-We trim and sign off on the finger-by-finger netlist, so the band may sit up to about two codes higher than the figures here, and the band search then picks a code with more capacitance. At the fast-passive corners the search already picks code 6 or 7, so a higher band would widen the misses of the next note.
+We trim and sign off on the finger-by-finger netlist, so the band may sit up to about two codes higher than the figures here, and the band search then picks a code with more capacitance.
+A band that much higher would run out of codes again at slow MOS with fast passives, where code 7 keeps 14.5 MHz of guard (next note).
 
-Band coverage at slow MOS with fast passives (open)
----------------------------------------------------
+Band coverage at slow MOS with fast passives
+--------------------------------------------
 The MIM's corners move its capacitance by ±10 %, and the MIM is about two thirds of the tank capacitance, so the passive corner alone moves the band by about ±80 MHz, close to three codes.
-At typical MOS the band search picks code 7 with fast passives and code 1 with slow ones (``make corners`` on commit 7122d4f, doc/corners.rst).
 Slow MOS raises the band by another 10 to 20 MHz, which cancels against slow passives at the CI corners ss_cold and ss_hot but adds to fast passives at the crossing.
-At 1.08 V the crossing runs out of codes.
-With code 7 at 0.2 V the band starts at 2.4122 GHz at ss MOS and -40 C, 2.4049 GHz at ss MOS and 85 C, and 2.4025 GHz at sf MOS and -40 C, against at most 2.400 GHz, and sf MOS at 85 C leaves 3.6 MHz of guard against the own row's 5 MHz.
-At 1.32 V the same crossings keep 5.1 MHz of guard or more.
-With the bank's three bits the codes run out on that side, because code 4 must stay the typical choice and each code's span leaves no room for a larger step (the narrowest span, 117.6 MHz at ss_132_m40_bcs, less 83.5 MHz and the 5 MHz guard, allows about 30 MHz, and the step is about 31 MHz).
-Moving the whole band down by the 10 MHz that still keeps code 4 at typical would not close a 17 MHz shortfall, so the case stays open in signoff/pending with its figures.
-The ways out are more tuning span in each code so that the step can grow, a smaller MIM share of the tank capacitance, or a nominal code of 3, and each changes the architecture.
+In the corner record of commit 27c5954 the crossing ran out of codes at 1.08 V.
+Code 7 at 0.2 V started the band at 2.4122 GHz at ss MOS and -40 C, 2.4049 GHz at ss MOS and 85 C and 2.4025 GHz at sf MOS and -40 C, against at most 2.400 GHz, and sf MOS at 85 C kept 3.6 MHz of guard against the own row's 5 MHz.
+
+The drawn bank had a smaller step than planned.
+At tt the tune bench gave 23.8 MHz from code 3 to code 4 at 0.2 V (CI run of commit 83ba4b1), against the plan's 30 to 35 MHz, because the plate wiring puts about 25 fF on each of xp and xn and so raises each unit's off-state capacitance.
+Seven steps then spanned about 170 MHz in place of about 220 MHz.
+Code 4 was also a weak typical choice, since code 3 started only 2.1 MHz over the 2.395 GHz compare at tt.
+
+A plain shift of the band can't serve both ends of the range.
+Fast MOS with slow passives needs code 0 at 1.32 V and -40 C, where code 0 reached 2.5084 GHz at 1.0 V, only 25 MHz over 2.4835 GHz.
+Added fixed capacitance lowers code 0 there by about 0.69 MHz/fF, at the higher frequency and with the MIM 10 % up, and code 7 at ss MOS, -40 C with fast passives by only about 0.50 MHz/fF, so the fixed MIM that would close the miss and keep code 0 covering lay in a window under 2 fF wide.
+A larger step lowers code 7 and leaves code 0 almost where it is.
+
+We made three changes (commit 9847ff3):
+
+- Each bank unit's MIM is 9 x 9.9 um in place of 9 x 9 um (135 fF), at 11.7 um pitch, so that the step grows by about 15 %.
+- The switch is 18 um wide in place of 16 um, so that the branch Q at ff_hot stays over 20 with the larger MIM (drawn-core note).
+- The fixed MIM is 19.8 um square, and the nominal code is 3, which leaves three codes on one side and four on the other.
+
+A first trial with a 19.85 um fixed MIM, run as the tune bench at five crossings and at tt (``signoff sim``, uncommitted tree), left 7.5 MHz over 2.4835 GHz at code 0 at ff MOS, 1.32 V, -40 C with slow passives and 12.3 MHz under the compare at code 7 at ss MOS, -40 C with fast passives, so the fixed MIM was cut by about 6 fF to 19.8 um to share the margin.
+In the corner record of commit 719b278 (doc/corners.rst, the same circuit and layout as 9847ff3) every row holds over the whole range.
+At 1.08 V, slow MOS with fast passives now starts its code at 2.3855 GHz (ss, -40 C, code 7), 2.3769 GHz (ss, 85 C, code 7), 2.3762 GHz (sf, -40 C, code 7) and 2.3923 GHz (sf, 85 C, code 6).
+The least guard is 5.3 MHz, at tt MOS, 1.08 V, 85 C with slow passives in code 0, and the least margin over 2.4835 GHz is 6.1 MHz, at sf MOS, 1.32 V, -40 C with slow passives.
+At tt the search picks code 3, which starts 20.8 MHz under the compare while code 2 starts 9 MHz over it.
+
+Device stress at 1.32 V and -40 C (open)
+----------------------------------------
+The plan allows at most 1.65 V across the gate oxide of every thin-oxide device, and its first estimate of the worst case was 1.51 V on the varactor, with the tank at about 0.62 V peak differential.
+The pair was later made strong enough for a loop gain of 2 at ss_hot, and since the inductor's Q is highest when cold, the tank now swings up to about 1.17 V peak differential at 1.32 V and -40 C (osc column of the corner record).
+
+In an exploratory run of the sweep's osc deck at ss_132_m40_bcs (code 3, 0.6 V), copied with the plate nodes of one off b2 unit saved and not committed, the tank swung 1.18 V peak differential.
+tankp ran from 0.66 to 2.02 V, and both plates of the off unit ran from 0.79 to 1.80 V while b2 stayed within 80 mV of 0 V.
+So the off unit's switch, pull-down and pull-up see about 1.8 V from gate to drain.
+Section A's varactors have their gate on the tank and their channel at vctrl, so at 0.2 V they see up to about 1.8 V as well.
+Section B's gates sit at 0.68 vdd, so by estimate they stay near 1.3 V from their channel.
+Scaling the plate swing of that run (0.48 V over vdd for 0.59 V on each tank node) by the osc amplitudes of the corner record, every corner at 1.32 V and -40 C (0.87 to 1.17 V of tank) puts the off plates over 1.65 V, and the corners at 85 C or at 1.08 V stay under it.
+
+This is not mended yet.
+The off plates could be held at the section-B bias (0.68 vdd) in place of vdd through their pull-ups, which puts their peak near 1.3 V and keeps the switch junctions reverse biased.
+Section A needs a lower amplitude at high supply and low temperature, or a coupled and lower-biased gate like section B.
+Both change the circuit and the drawn core and call for the whole-range sweep again, so the case is listed in signoff/pending.
 
 Tank straps too close on TopMetal2
 ----------------------------------
@@ -186,7 +222,7 @@ Start-up time moved in whole periods
 The startup bench took t90 at the centre of the first period whose amplitude reached 90 %, so it moved in steps of one period (0.42 ns).
 Starts of 0.5 and 2 mV, which should move t90 by about ±0.35 ns (growth 0.505 ns times ln 2), gave +0.42 and -0.01 ns in the first corner record.
 The settling time is now interpolated between the last low period and the first settled one, and a test with a known exponential start checks the ln 2 shift.
-The same checks then gave +0.30 and -0.29 ns (corner record, doc/corners.rst).
+The same checks then gave +0.30 and -0.29 ns in the corner record of commit 27c5954, and +0.28 and -0.28 ns in that of commit 719b278 (doc/corners.rst).
 
 Varactor tuned too steeply
 --------------------------

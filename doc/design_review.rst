@@ -30,7 +30,7 @@ No limit was eased for any of them.
      - Start-up from 1 mV could not happen as planned: the kick decays in about 1.3 ns while the bias filter brought the tail up over tens of ns, and ``.ic`` without ``uic`` put 0.33 mA in the inductor.
      - serious
      - The reference and the gate filter stay charged while en is low; en switches the tail through a series NMOS (12 mV at 4 mA). The startup bench starts from the disabled operating point with no inductor current and a 1 mV differential kick, with vntol 1 nV.
-     - startup bench prints start_mv beside t90_ns and growth_ns. ``make corners`` runs the other starts and the halved step at ss_cold (doc/corners.rst): t90 moves by +0.30 ns from 0.5 mV and by -0.29 ns from 2 mV, against ±0.35 ns (growth 0.505 ns times ln 2), and by 0.07 % with the step halved. The first record moved in whole periods (+0.42 and -0.01 ns), because t90 was taken at a period centre, so ``measure.settling_time`` now interpolates between periods and a test holds the ln 2 shift.
+     - startup bench prints start_mv beside t90_ns and growth_ns. ``make corners`` runs the other starts and the halved step at ss_cold (doc/corners.rst): t90 moves by +0.28 ns from 0.5 mV and by -0.28 ns from 2 mV, against ±0.35 ns (growth 0.498 ns times ln 2), and by 0.06 % with the step halved (record of commit 719b278). The first record moved in whole periods (+0.42 and -0.01 ns), because t90 was taken at a period centre, so ``measure.settling_time`` now interpolates between periods and a test holds the ln 2 shift.
    * - R4
      - The device's own flicker corner stood in for Leeson's 1/f\ :sup:`3` corner, and the AM-to-PM term of tail noise near 1 MHz was left out.
      - serious
@@ -150,10 +150,56 @@ Findings while closing the corners and drawing the core
    * - C6
      - The extracted wiring (about 160 fF on each tank node) moves code 4 at tt down by 79 MHz, from 2.5181 GHz on the schematic to 2.4392 GHz (osc at tt with and without ``--schematic``, commit 7363556). With the first cut's 20.85 um fixed MIM the extracted core gave 2.3668 GHz (an uncommitted tree just before that commit), so function_typical missed.
      - serious
-     - Fixed MIM trimmed to 19.7 um square, which gives 2.4392 GHz at code 4 and code 4 chosen at tt.
+     - Fixed MIM trimmed to 19.7 um square, which gives 2.4392 GHz at code 4 and code 4 chosen at tt. It is 19.8 um since the bank change of C7.
      - osc and tune benches at tt in CI (function_typical and the printed code).
    * - C7
      - ``make corners`` on commit 7122d4f: at 1.08 V, slow MOS with fast passives needs more capacitance than code 7 gives. The band starts at 2.4122 GHz (ss, -40 C), 2.4049 GHz (ss, 85 C) and 2.4025 GHz (sf, -40 C) against at most 2.400 GHz, and sf at 85 C keeps only 3.6 MHz of the 5 MHz guard. The MIM's ±10 % moves the band by about three codes, and slow MOS adds 10 to 20 MHz on the same side.
      - serious
-     - None yet. Code 4 must stay the typical choice, which allows only about 10 MHz of shift, and each code's span leaves no room for a larger step. Needs more span per code, a smaller MIM share of the tank or another nominal code. Listed in signoff/pending with each figure.
-     - ``make corners`` (doc/corners.rst); the CI corners hold (ss_cold and ss_hot have slow passives, ff_hot fast ones).
+     - The drawn bank's step was 23.8 MHz at tt (code 3 to 4 at 0.2 V), against the plan's 30 to 35 MHz, because the plate wiring raises each unit's off-state capacitance. Each unit's MIM is now 9 x 9.9 um (135 fF) at 11.7 um pitch, its switch 18 um wide so that the branch Q holds, the fixed MIM 19.8 um, and the nominal code 3, which keeps three codes on one side and four on the other. Code 7 then starts at 2.3855 GHz at ss MOS, 1.08 V, -40 C with fast passives (14.5 MHz of guard), and code 0 at ff, 1.32 V, -40 C, slow passives, still reaches 2.4948 GHz.
+     - ``make corners`` on commit 719b278 (doc/corners.rst), every row met over the whole range; the CI corners hold (ss_cold and ss_hot have slow passives, ff_hot fast ones).
+
+Review of the bank change
+-------------------------
+
+The bank change of C7 was reviewed apart from its design work, from the specification, the plan, the commit and the tune figures of the first trial (fixed MIM 19.85 um, six corners).
+The findings were worked by hand from those figures, and the two that needed a circuit figure were then run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - At ss MOS, 1.32 V, -40 C with fast passives the search picks code 6 at 2.3910 GHz, 4 MHz under the 2.395 GHz compare, so a band-select count error of that size picks code 7. Code 7 there spans 2.3688 to 2.4839 GHz (115.1 MHz, exploratory run of the sweep's tune deck with code 7), short of the plan's 83.5 MHz plus its 22 MHz step plus 10 MHz.
+     - moderate
+     - None in the circuit. Code 7 still covers, by 0.4 MHz at 1.0 V, so either code meets the band rows. The case is kept for the band-select logic, whose count error must stay under 5 MHz.
+     - ``make corners`` (code 6 chosen); the exploratory run of code 7.
+   * - K2
+     - At 1.32 V and -40 C the tank swings about 1.17 V peak differential. In an exploratory copy of the osc deck at ss_132_m40_bcs the plates of an off bank unit reach 1.80 V with their gates at 0 V, and tankp reaches 2.02 V, so section A's varactors see about 1.8 V over vctrl at 0.2 V. The plan's limit is 1.65 V, and its 1.51 V estimate assumed a 0.62 V tank.
+     - serious
+     - None yet. Off plates biased at 0.68 vdd through their pull-ups would peak near 1.3 V, and section A needs a lower amplitude at high supply or a coupled gate. Both change the circuit and the drawn core. Listed in signoff/pending.
+     - The exploratory run (design notes, device stress); no committed bench measures stress yet.
+   * - K3
+     - The first trial was run on a tree with a 19.85 um fixed MIM at six corners only, and sf MOS at -40 C with fast passives, one of the three misses, had no figure.
+     - moderate
+     - The whole range was run again on the committed tree.
+     - ``make corners`` on commit 719b278 (doc/corners.rst).
+   * - K4
+     - With high-corner cut resistances the bank unit's contacts and vias are 5.42 ohm, 11.2 % of the 48.5 ohm switch at ss_hot. The earlier note gave 9.4 % against the plan's 64 ohm, while the 16 um switch simulates at 55.0 ohm there (10.9 %).
+     - minor
+     - None in the layout. The drawn-core note now takes the switch from a simulated operating point and states the miss at that corner. The 10 % holds at typical (8.3 %), and branch Q is the budget that the tank sees.
+     - Drawn-core note, wire resistance.
+   * - K5
+     - Codes 6 and 7 are chosen at slow MOS with fast passives at 1.08 V, where the switch is slowest. At ss MOS, 85 C, code 7 near 2.44 GHz the branch Q is 966 ohm over 48.5 ohm of switch and 6.2 ohm of high-corner wiring, about 17.7, under the 20 that the plan sets at ff_hot.
+     - minor
+     - None needed for the rows. The tune bench's least tank amplitude there is 0.641 V against 0.4 V. At ff_hot the branch Q is 22.7 with typical wiring and 21.2 with high-corner wiring.
+     - ``make corners`` (tank column at ss_108_85_bcs).
+   * - K6
+     - The README, the drawn-core note, the design notes and this review still named code 4 and the 9 um unit.
+     - minor
+     - Rewritten for code 3, the 9 x 9.9 um unit and the 18 um switch.
+     - No test.
