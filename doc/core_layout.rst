@@ -77,26 +77,27 @@ At L of 0.42 um and above the MOS generator draws Metal2 strips that come within
 Extracted core
 --------------
 
-``signoff run signoff/core.toml`` in the CI run of commit 83ba4b1 ended SIGNOFF PASS: zero DRC errors, an LVS match of 66 devices and 9 ports, the planted fault ``pair_gate_wrong_side`` caught by LVS, and core_function met at every corner.
+``signoff run signoff/core.toml`` in the CI run of commit dfc1dfe ended SIGNOFF PASS: zero DRC errors, an LVS match of 66 devices and 9 ports, the planted fault ``pair_gate_wrong_side`` caught by LVS, and core_function met at every corner.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - f0 at code 4, Vctrl 0.6 V (GHz)
+     - f0 at code 3, Vctrl 0.6 V (GHz)
    * - tt
-     - 2.4392
+     - 2.4435
    * - ss_cold
-     - 2.4056
+     - 2.4103
    * - ss_hot
-     - 2.3927
+     - 2.3986
    * - ff_hot
-     - 2.4714
+     - 2.4746
 
-The extracted wiring capacitance, summed over every pair of nets, is 157.4 fF on tankp, 158.3 fF on tankn and 119.8 fF on common (``make extract`` on commit 7122d4f, summed by a scratch count that is not committed).
-Of this, 34.2 fF lies between tankp and tankn, 56.8 fF and 56.3 fF between each tank and common (mostly finger to finger inside the pair) and 32.9 fF and 35.5 fF from each tank to vss.
+The extracted wiring capacitance, summed over every pair of nets, is 157.4 fF on tankp, 158.3 fF on tankn and 119.8 fF on common (``make extract`` on commit 7122d4f, summed by a scratch count that is not committed), and 158.4 fF, 159.3 fF and 119.8 fF with the larger bank of commit 9847ff3.
+Of the first figures, 34.2 fF lies between tankp and tankn, 56.8 fF and 56.3 fF between each tank and common (mostly finger to finger inside the pair) and 32.9 fF and 35.5 fF from each tank to vss.
 This replaces the schematic's estimated 12 fF a side, and together with the finger-by-finger simulation of the extracted devices it moved code 4 at tt from 2.5181 GHz on the schematic to 2.4392 GHz.
-The fixed MIM plates were trimmed from 20.85 um to 19.7 um square so that the band search still picks code 4 at typical.
+The fixed MIM plates were trimmed from 20.85 um to 19.7 um square so that the band search still picked code 4 at typical.
+With the larger bank units, which slow MOS with fast passives needs (design notes), the fixed MIM is 19.8 um square and the search picks code 3 at typical.
 
 Wire resistance
 ---------------
@@ -274,4 +275,4 @@ The wider wiring adds capacitance on the plate nodes, which raises each unit's o
 In ``signoff run signoff/core.toml --only drc,lvs,pex`` on commit 9847ff3, xp and xn each carry about 25.7 fF of extracted wiring capacitance, 12.2 fF of it between xp and xn, where the 16 um switch had about 24.5 fF and 11.0 fF and the first wiring about 17.3 fF and 7.4 fF.
 Of the increase, about 2 fF on each node is the Metal4 over the switch, which lies under the bit lines, and the rest comes from the fingers, plates and columns.
 We kept that Metal4, because without it the Metal3 would add about 0.3 ohm to the branch.
-The corner frequencies under Extracted core are from the CI run with this wiring.
+The corner frequencies under Extracted core are from the CI run of commit dfc1dfe, with this wiring and the 18 um switch.

@@ -16,7 +16,7 @@ At ss MOS, 85 C and 1.08 V it ran at a gm/Id near 4.4, so gm at balance was abou
 The pair is now 160 um / 0.2 um a side, drawn as two halves of 80 um with 16 fingers each.
 At the slow, hot corner this puts it in moderate inversion, and an exploratory .op of one lone side at 1.8 mA gave 19.2 mS of gm and 0.82 mS of gds.
 The shorter channel also sheds about as much gate capacitance as the wider device adds.
-The own row loop_gain prints gm of one side at balance times Rp over 2 at every corner, and in the CI run of commit 83ba4b1 it gives 3.48 at tt, 4.87 at ss_cold, 2.42 at ss_hot and 2.80 at ff_hot, where the tank amplitude at ss_hot is now 0.541 V at its lowest over Vctrl.
+The own row loop_gain prints gm of one side at balance times Rp over 2 at every corner, and in the CI run of commit dfc1dfe it gives 3.52 at tt, 5.01 at ss_cold, 2.48 at ss_hot and 2.81 at ff_hot, where the tank amplitude at ss_hot is now 0.555 V at its lowest over Vctrl.
 
 Amplitude against tail current
 ------------------------------
@@ -88,7 +88,7 @@ On the bias cell of commit 08e181f it gives 29 to 33 % (``signoff sim signoff/vc
 The tail is now cascoded.
 XMcas (600 um / 0.2 um) sits between the tail drain and XMtail, and the reference has the matching XMrefcas, so XMtail and XMref see the same Vds.
 The cascode gate is set by an always-on leg with its own MIM, so it holds while en is low.
-In the CI run of commit 83ba4b1 the mirror bench gives 2.60 % at tt, 2.16 % at ss_cold, 2.83 % at ss_hot and 2.72 % at ff_hot against the own row tail_drain_spread of 5 %.
+In the CI run of commit dfc1dfe the mirror bench gives 2.60 % at tt, 2.16 % at ss_cold, 2.83 % at ss_hot and 2.72 % at ff_hot against the own row tail_drain_spread of 5 %.
 
 Phase-noise estimate
 --------------------
@@ -96,7 +96,7 @@ The first pn bench took f3 as the pair device's own flicker corner from .noise, 
 The bench now takes f3 = f1/f·(c0/crms)², where c0/crms is the ratio of the effective impulse-sensitivity function, worked out from the same transient as the tank waveform times the pair's gm over a period.
 The gm comes from a replica of one pair side driven by the node voltages of each time point, because device probes fail on the renumbered extracted core.
 The row's figure is the power sum of that Leeson term, the AM-to-PM term of the tail noise and the gate-feed term, and the device-corner form is printed beside it as a pessimistic bound.
-the CI run of commit 83ba4b1 gives these terms.
+The CI run of commit dfc1dfe gives these terms.
 
 .. list-table::
    :header-rows: 1
@@ -110,34 +110,34 @@ the CI run of commit 83ba4b1 gives these terms.
      - f3 (kHz)
    * - tt
      - -121.7
+     - -126.2
+     - -127.2
      - -126.1
-     - -127.4
-     - -126.1
-     - -116.5
+     - -116.6
      - 0.06
    * - ss_cold
-     - -121.1
-     - -130.1
-     - -122.2
-     - -131.2
-     - -120.3
-     - 4.8
+     - -121.0
+     - -130.4
+     - -122.1
+     - -131.3
+     - -120.6
+     - 5.3
    * - ss_hot
-     - -120.2
-     - -121.9
-     - -133.7
+     - -120.3
+     - -122.1
+     - -132.1
      - -125.8
-     - -112.6
-     - 0.21
+     - -112.9
+     - 0.24
    * - ff_hot
      - -120.6
-     - -123.6
-     - -128.7
+     - -123.7
+     - -128.6
      - -125.2
-     - -114.2
+     - -114.3
      - 0.26
 
-The pair device's own flicker corner is 7.4 to 8.7 MHz, but the impulse-sensitivity ratio (c0/crms)² of 7.5·10⁻⁶ to 5.5·10⁻⁴ puts f3 far under 1 MHz, so the Leeson term is close to its thermal form.
+The pair device's own flicker corner is 7.4 to 8.7 MHz, but the impulse-sensitivity ratio (c0/crms)² of 7.9·10⁻⁶ to 6.1·10⁻⁴ puts f3 far under 1 MHz, so the Leeson term is close to its thermal form.
 At ss_cold the AM-to-PM term dominates, and at the other corners the three terms lie within about 5 dB of each other.
 
 Buffer sinks short of headroom at slow-fast, hot, low supply
@@ -146,7 +146,7 @@ An early range sweep of the osc bench on the schematic core, on an uncommitted t
 The sinks' 0.1 V of rppd degeneration takes its headroom at the corner where the followers' outputs sit lowest.
 The degeneration resistors are now 10 um long in place of 13 um, about 77 mV, with the 13:1 ratio kept.
 ``signoff sim sweeps/range.toml startup --corner sf_108_85_bcs`` then printed 57.2 mV, on an uncommitted tree with this change but before the fixed-MIM trim and the bank rewiring of commit 7363556.
-In the corner record of commit 719b278 (doc/corners.rst) the least sink headroom over the whole range is 55.3 mV at that corner, and the CI run of commit 83ba4b1 gives 108.4 mV at ss_hot, the least of the CI corners.
+In the corner record of commit 719b278 (doc/corners.rst) the least sink headroom over the whole range is 55.3 mV at that corner, and the CI run of commit dfc1dfe gives 106.5 mV at ss_hot, the least of the CI corners.
 
 Layout moved the band
 ---------------------
@@ -187,19 +187,20 @@ A first trial with a 19.85 um fixed MIM, run as the tune bench at five crossings
 In the corner record of commit 719b278 (doc/corners.rst, the same circuit and layout as 9847ff3) every row holds over the whole range.
 At 1.08 V, slow MOS with fast passives now starts its code at 2.3855 GHz (ss, -40 C, code 7), 2.3769 GHz (ss, 85 C, code 7), 2.3762 GHz (sf, -40 C, code 7) and 2.3923 GHz (sf, 85 C, code 6).
 The least guard is 5.3 MHz, at tt MOS, 1.08 V, 85 C with slow passives in code 0, and the least margin over 2.4835 GHz is 6.1 MHz, at sf MOS, 1.32 V, -40 C with slow passives.
-At tt the search picks code 3, which starts 20.8 MHz under the compare while code 2 starts 9 MHz over it.
+At tt the search picks code 3, which starts 17.6 MHz under the compare while code 2 starts 9.2 MHz over it (CI run of commit dfc1dfe).
 
 Device stress at 1.32 V and -40 C (open)
 ----------------------------------------
 The plan allows at most 1.65 V across the gate oxide of every thin-oxide device, and its first estimate of the worst case was 1.51 V on the varactor, with the tank at about 0.62 V peak differential.
-The pair was later made strong enough for a loop gain of 2 at ss_hot, and since the inductor's Q is highest when cold, the tank now swings up to about 1.17 V peak differential at 1.32 V and -40 C (osc column of the corner record).
+The pair was later made strong enough for a loop gain of 2 at ss_hot, and since the inductor's Q is highest when cold, the tank now swings up to about 1.17 V peak differential at 1.32 V and -40 C (the osc runs of the corner sweep of commit 719b278, at code 3 and 0.6 V).
+The record's tank column, the least amplitude over Vctrl in the chosen code, gives 0.92 to 1.10 V there.
 
 In an exploratory run of the sweep's osc deck at ss_132_m40_bcs (code 3, 0.6 V), copied with the plate nodes of one off b2 unit saved and not committed, the tank swung 1.18 V peak differential.
 tankp ran from 0.66 to 2.02 V, and both plates of the off unit ran from 0.79 to 1.80 V while b2 stayed within 80 mV of 0 V.
 So the off unit's switch, pull-down and pull-up see about 1.8 V from gate to drain.
 Section A's varactors have their gate on the tank and their channel at vctrl, so at 0.2 V they see up to about 1.8 V as well.
 Section B's gates sit at 0.68 vdd, so by estimate they stay near 1.3 V from their channel.
-Scaling the plate swing of that run (0.48 V over vdd for 0.59 V on each tank node) by the osc amplitudes of the corner record, every corner at 1.32 V and -40 C (0.87 to 1.17 V of tank) puts the off plates over 1.65 V, and the corners at 85 C or at 1.08 V stay under it.
+Scaling the plate swing of that run (0.48 V over vdd for 0.59 V on each tank node) by the osc amplitudes of the same sweep, every corner at 1.32 V and -40 C (0.87 to 1.17 V of tank) puts the off plates over 1.65 V, and the corners at 85 C or at 1.08 V stay under it.
 
 This is not mended yet.
 The off plates could be held at the section-B bias (0.68 vdd) in place of vdd through their pull-ups, which puts their peak near 1.3 V and keeps the switch junctions reverse biased.
@@ -231,7 +232,7 @@ The cause is the narrow C-V step of an inversion-mode device, which lies near Vc
 We split the varactor into two sections of 68 um each.
 Section B is coupled through cap_cmim and biased at 0.68 vdd through rhigh, so its step lies about 0.35 V below section A's.
 The same exploratory deck then gave 247 MHz/V and 145 MHz of span.
-On the extracted core the steepest 0.1 V step is 255.8 MHz/V at ss_hot in the CI run of commit 83ba4b1, and 269.0 MHz/V at ff MOS, 1.08 V, 85 C with slow passives in the corner record.
+On the extracted core the steepest 0.1 V step is 258.0 MHz/V at ss_hot in the CI run of commit dfc1dfe, and 265.9 MHz/V at ff MOS, 1.08 V, 85 C with slow passives in the corner record of commit 719b278.
 
 Section B's gate feed was too noisy
 -----------------------------------

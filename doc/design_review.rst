@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit work, and a second reading of the plan and the specification found three more cases later (R and S).
 The landed first cut was then run at corners outside CI and its drawn-core plan was read again (H), and the work on the corners and the drawn core found more (C).
 Each finding below holds its failing case, its severity, what we changed, and the run or test that now covers it.
-Runs named "CI" are the ``signoff run`` of ``signoff/vco.toml`` and ``signoff/core.toml`` inside ``.ci/run`` on a clean clone of commit 83ba4b1 (25.6 minutes).
+Runs named "CI" are the ``signoff run`` of ``signoff/vco.toml`` and ``signoff/core.toml`` inside ``.ci/run`` on a clean clone of commit dfc1dfe (28.3 minutes).
 No limit was eased for any of them.
 
 .. list-table::
@@ -24,7 +24,7 @@ No limit was eased for any of them.
    * - R2
      - Each code's span was budgeted at typical only; after the +-0.2 V shift, and at high codes, it falls below 83.5 MHz plus one step plus 10 MHz.
      - serious
-     - Two varactor sections with staggered bias: section A with its gate on the tank, section B coupled through 3 pF of cap_cmim and biased at 0.68 vdd through 2 Mohm, so its step lies about 0.35 V lower. Band LSB 32 MHz, nominal code 4 with three or more codes on each side.
+     - Two varactor sections with staggered bias: section A with its gate on the tank, section B coupled through 3 pF of cap_cmim and biased at 0.68 vdd through 2 Mohm, so its step lies about 0.35 V lower. Band LSB 32 MHz, nominal code 4 with three or more codes on each side (on the extracted core the LSB fell to about 24 MHz, and C7 made the unit larger and the nominal code 3).
      - tune bench at every corner (span, Kvco in 0.1 V steps, both margins).
    * - R3
      - Start-up from 1 mV could not happen as planned: the kick decays in about 1.3 ns while the bias filter brought the tail up over tens of ns, and ``.ic`` without ``uic`` put 0.33 mA in the inductor.
@@ -107,7 +107,7 @@ Review of the first cut and of the drawn-core plan
    * - H7
      - A 0.5 ohm budget for each bank branch can't be met, because the switch's contacts alone give about 1.3 ohm.
      - moderate
-     - Each unit budgeted as switch plus wiring, cuts under 10 % of the switch and branch Q at least 20 at ff_hot. The first drawing gave 5.25 ohm of cuts (13 %), so the unit's wiring was redrawn with Via2 along every strip and large Via3 and Via4 arrays, for 3.25 ohm at typical (8.1 %) and 6.0 ohm with high-corner cuts against the 64 ohm ss_hot switch (9.4 %). The fixed MIM's path is 0.30 ohm (0.49 ohm high).
+     - Each unit budgeted as switch plus wiring, cuts under 10 % of the switch and branch Q at least 20 at ff_hot. The first drawing gave 5.25 ohm of cuts (13 %), so the unit's wiring was redrawn with Via2 along every strip and large Via3 and Via4 arrays, for 3.25 ohm at typical (8.1 %). With the larger bank of C7 and its 18 um switch the cuts are 2.89 ohm at typical (8.3 % of 35.0 ohm) and 5.42 ohm with high-corner cuts (11.2 % of the 48.5 ohm switch at ss_hot, see K4). The fixed MIM's path is 0.29 ohm (0.49 ohm high).
      - The wire-resistance section of the drawn-core note (doc/core_layout.rst), from cut counts; the tune bench's amplitude at ff_hot in CI.
 
 Findings while closing the corners and drawing the core

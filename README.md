@@ -24,37 +24,39 @@ The core (the pair, both varactor sections, the fixed MIM and the band bank) is 
 
 ## Results
 
-Every figure below is from the `signoff run` of `signoff/vco.toml` inside `.ci/run` on a clean clone of commit 83ba4b1 (CI took 25.6 minutes), whose table is left in `build/signoff/vco/spec/table.md`.
+Every figure below is from the `signoff run` of `signoff/vco.toml` inside `.ci/run` on a clean clone of commit dfc1dfe (CI took 28.3 minutes), whose table is left in `build/signoff/vco/spec/table.md`.
 vco_core is simulated from its extracted layout in every bench, while vco_bias, vco_tailfilter and vco_buffer are still schematics with estimated wire loads, so signoff labels each row "met on the schematic".
 Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, slow passives, ibias 45 uA), ss_hot (1.08 V, 85 C, slow passives, ibias 45 uA) and ff_hot (1.32 V, 85 C, fast passives, ibias 55 uA).
 Every transistor row is met at all four corners, and the worst value over the corners that the row names is given.
 
 | row | limit | worst | where | bench |
 |---|---|---|---|---|
-| frequency, nominal code 4, 0.6 V, typical | 2.400 to 2.4835 GHz | 2.4392 GHz | tt | osc |
-| frequency, nominal code 4, every corner | 2.25 to 2.65 GHz | 2.3927 GHz | ss_hot | osc |
-| frequency over mismatch, 10 samples | 2.400 to 2.4835 GHz | 2.4379 GHz | tt | osc |
-| tank amplitude over mismatch, 10 samples | at least 0.4 V | 0.739 V | tt | osc |
-| band low edge, Vctrl 0.2 V, chosen code | at most 2.400 GHz | 2.3838 GHz | ff_hot (code 6) | tune |
-| band high edge, Vctrl 1.0 V, chosen code | at least 2.4835 GHz | 2.5040 GHz | ss_cold (code 2) | tune |
-| Kvco, 0.1 V steps | at most 300 MHz/V | 255.8 MHz/V | ss_hot | tune |
-| tank amplitude over 0.2 to 1.0 V | at least 0.4 V | 0.541 V | ss_hot | tune |
-| buffer output into 30 fF per side | at least 0.2 V | 0.388 V | ss_hot | tune |
-| start-up to 90 %, from 1 mV | at most 100 ns (stretch 50 ns) | 9.34 ns | ss_cold | startup |
+| frequency, nominal code 3, 0.6 V, typical | 2.400 to 2.4835 GHz | 2.4435 GHz | tt | osc |
+| frequency, nominal code 3, every corner | 2.25 to 2.65 GHz | 2.3986 GHz | ss_hot | osc |
+| frequency over mismatch, 10 samples | 2.400 to 2.4835 GHz | 2.4451 GHz | tt | osc |
+| tank amplitude over mismatch, 10 samples | at least 0.4 V | 0.747 V | tt | osc |
+| band low edge, Vctrl 0.2 V, chosen code | at most 2.400 GHz | 2.3905 GHz | ss_cold (code 1) | tune |
+| band high edge, Vctrl 1.0 V, chosen code | at least 2.4835 GHz | 2.5082 GHz | ff_hot (code 5) | tune |
+| Kvco, 0.1 V steps | at most 300 MHz/V | 258.0 MHz/V | ss_hot | tune |
+| tank amplitude over 0.2 to 1.0 V | at least 0.4 V | 0.555 V | ss_hot | tune |
+| buffer output into 30 fF per side | at least 0.2 V | 0.395 V | ss_hot | tune |
+| start-up to 90 %, from 1 mV | at most 100 ns (stretch 50 ns) | 9.42 ns | ss_cold | startup |
 | tail filter attenuation at 2f0 | at least 12 dB | 25.1 dB | ff_hot | filter |
-| phase noise at 1 MHz, Leeson estimate (model) | at most -112 dBc/Hz (stretch -118) | -120.2 dBc/Hz | ss_hot | pn |
+| phase noise at 1 MHz, Leeson estimate (model) | at most -112 dBc/Hz (stretch -118) | -120.3 dBc/Hz | ss_hot | pn |
 | power, bias and buffer included | at most 7.5 mW | 6.28 mW | tt | startup |
 
-The own rows hold as well: band guard at least 16.2 MHz (limit 5), loop gain at least 2.42 (limit 2, at ss_hot), tail shortfall after enable at most 3.5 % (limit 5), tail headroom at least 93.6 mV (limit 80), tail drain spread at most 2.83 % (limit 5) and sink headroom at least 108.4 mV (limit 50).
+The own rows hold as well: band guard at least 9.5 MHz (limit 5), loop gain at least 2.48 (limit 2, at ss_hot), tail shortfall after enable at most 3.5 % (limit 5), tail headroom at least 93.8 mV (limit 80), tail drain spread at most 2.83 % (limit 5) and sink headroom at least 106.5 mV (limit 50).
 Both stretch rows are met.
-The phase-noise figure is the power sum of the Leeson term with f3 from the impulse sensitivity, the AM-to-PM term and the gate-feed term, and the pn bench prints each term and the pessimistic device-corner bound (-112.6 dBc/Hz at ss_hot).
+The phase-noise figure is the power sum of the Leeson term with f3 from the impulse sensitivity, the AM-to-PM term and the gate-feed term, and the pn bench prints each term and the pessimistic device-corner bound (-112.9 dBc/Hz at ss_hot).
 
-`signoff run signoff/core.toml` in the same run ended SIGNOFF PASS on the drawn core: zero DRC errors, an LVS match, the planted layout fault caught, and f0 at code 4 from 2.3927 GHz (ss_hot) to 2.4714 GHz (ff_hot).
-The layout moved code 4 at tt down by 79 MHz, from 2.5181 GHz on the schematic to 2.4392 GHz extracted, so the fixed MIM was trimmed from 20.85 um to 19.7 um square and the search still picks code 4 at typical.
+`signoff run signoff/core.toml` in the same run ended SIGNOFF PASS on the drawn core: zero DRC errors, an LVS match, the planted layout fault caught, and f0 at code 3 from 2.3986 GHz (ss_hot) to 2.4746 GHz (ff_hot).
+The layout moved code 4 at tt down by 79 MHz, from 2.5181 GHz on the schematic to 2.4392 GHz extracted, so the fixed MIM was first trimmed from 20.85 um to 19.7 um square.
+The bank units were then made larger (9 x 9.9 um with an 18 um switch) so that slow MOS with fast passives finds a code, and with a 19.8 um fixed MIM the search picks code 3 at typical.
 doc/core_layout.rst describes the drawing and its wire resistance.
 
-Outside CI, `make corners` (doc/corners.rst) finds every row met over the whole range except the band's low edge where slow MOS meets fast passives at 1.08 V: code 7 starts at 2.4122 GHz at ss MOS and -40 C, 2.4049 GHz at ss MOS and 85 C and 2.4025 GHz at sf MOS and -40 C, against at most 2.400 GHz, and sf MOS at 85 C keeps only 3.6 MHz of the 5 MHz guard.
-These cases stand in `signoff/pending` with their figures.
+Outside CI, `make corners` (doc/corners.rst, commit 719b278) finds every row met over the whole range, with a band guard of at least 5.3 MHz and at least 6.1 MHz over 2.4835 GHz at 1.0 V.
+Device stress is not: at 1.32 V and -40 C the tank swings up to about 1.17 V peak differential, and an exploratory run puts the plates of an off bank unit at 1.80 V over their gates and section A's varactors at about 1.8 V over vctrl, against the 1.65 V that the design allows (design notes, device stress).
+That case stands in `signoff/pending`.
 The Verilog-A model and the band-select logic are not built, so their rows stand open there too.
 
 ## Getting started
@@ -80,8 +82,10 @@ Only the last line of `signoff run`, SIGNOFF PASS, is signed off; SIGNOFF OPEN m
 | `make current-sweep` | pn at tt and ss_hot with ibias from 35 to 55 uA, then writes `doc/amplitude_current.png` |
 | `make cases` | writes the pytest inputs in `tests/cases` |
 
-`JOBS` sets how many runs a sweep starts at once (4 unless given). For the corner record in doc/corners.rst the osc runs took 26 minutes and the tune runs 76 minutes with 5 jobs, the mismatch samples 71 minutes with 3 and the start-up checks 13 to 17 minutes, so `make corners` takes about three hours here.
-That record was made by the commands of `make corners` on the circuit and layout files of commit 7363556, which later commits leave unchanged, with the mismatch and start-up steps started by hand beside the tune step to use the idle cores, and the start-up step run again on commit 27c5954 after its settling time was made to resolve less than a period.
+`JOBS` sets how many runs a sweep starts at once (4 unless given).
+For the corner record in doc/corners.rst the osc runs took 41 minutes with 7 jobs, the tune runs 79 minutes with 6, the start-up checks 29 minutes with 2 beside them and the mismatch samples 41 minutes with 8, so `make corners` takes about three hours here.
+That record was made on the circuit and layout of commit 9847ff3.
+`make corners JOBS=7` ran its osc step on that commit and then stopped, because signoff sim exits 1 when a row misses (function_typical misses at every corner but tt), so commit 719b278 lets the sweep go on past missed rows, and the tune, start-up, mismatch and report steps were then run by hand with the commands of the target on that commit.
 
 ## Ports
 
