@@ -205,6 +205,7 @@ Scaling the plate swing of that run (0.48 V over vdd for 0.59 V on each tank nod
 This is not mended yet.
 The off plates could be held at the section-B bias (0.68 vdd) in place of vdd through their pull-ups, which puts their peak near 1.3 V and keeps the switch junctions reverse biased.
 Section A needs a lower amplitude at high supply and low temperature, or a coupled and lower-biased gate like section B.
+In that run tankp rose 0.70 V over vdd for 0.59 V of differential half-swing, so section A stays within 1.65 V over vctrl at 0.2 V only with about 0.89 V of tank at 1.32 V, 24 % under the 1.17 V of the cold corners there, while ss_hot keeps 0.555 V against 0.4 V.
 Both change the circuit and the drawn core and call for the whole-range sweep again, so the case is listed in signoff/pending.
 
 Tank straps too close on TopMetal2
