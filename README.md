@@ -83,7 +83,7 @@ Only the last line of `signoff run`, SIGNOFF PASS, is signed off; SIGNOFF OPEN m
 | `make cases` | writes the pytest inputs in `tests/cases` |
 
 `JOBS` sets how many runs a sweep starts at once (4 unless given).
-For the corner record in doc/corners.rst the osc runs took 41 minutes with 7 jobs, the tune runs 79 minutes with 6, the start-up checks 29 minutes with 2 beside them and the mismatch samples 41 minutes with 8, so `make corners` takes about three hours here.
+For the corner record in doc/corners.rst the osc runs took 29 minutes with 7 jobs, the tune runs 79 minutes with 6, the start-up checks 29 minutes with 2 beside them and the mismatch samples 41 minutes with 8, so `make corners` takes about two and a half hours here.
 That record was made on the circuit and layout of commit 9847ff3.
 `make corners JOBS=7` ran its osc step on that commit and then stopped, because signoff sim exits 1 when a row misses (function_typical misses at every corner but tt), so commit 719b278 lets the sweep go on past missed rows, and the tune, start-up, mismatch and report steps were then run by hand with the commands of the target on that commit.
 
