@@ -174,7 +174,7 @@ Code 4 was also a weak typical choice, since code 3 started only 2.1 MHz over th
 
 A plain shift of the band can't serve both ends of the range.
 Fast MOS with slow passives needs code 0 at 1.32 V and -40 C, where code 0 reached 2.5084 GHz at 1.0 V, only 25 MHz over 2.4835 GHz.
-Added fixed capacitance lowers code 0 there by about 0.69 MHz/fF, at the higher frequency and with the MIM 10 % up, and code 7 at ss MOS, -40 C with fast passives by only about 0.50 MHz/fF, so the fixed MIM that would close the miss and keep code 0 covering lay in a window under 2 fF wide.
+Added fixed capacitance lowers code 0 there by about 0.69 MHz/fF, at the higher frequency and with the MIM 10 % up, and code 7 at ss MOS, -40 C with fast passives by only about 0.50 MHz/fF, so by a hand estimate the fixed MIM that would close the miss and keep code 0 covering lay in a window under 2 fF wide.
 A larger step lowers code 7 and leaves code 0 almost where it is.
 
 We made three changes (commit 9847ff3):

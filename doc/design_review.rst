@@ -194,7 +194,7 @@ The findings were worked by hand from those figures, and the two that needed a c
      - None in the layout. The drawn-core note now takes the switch from a simulated operating point and states the miss at that corner. The 10 % holds at typical (8.3 %), and branch Q is the budget that the tank sees.
      - Drawn-core note, wire resistance.
    * - K5
-     - Codes 6 and 7 are chosen at slow MOS with fast passives at 1.08 V, where the switch is slowest. At ss MOS, 85 C, code 7 near 2.44 GHz the branch Q is 966 ohm over 48.5 ohm of switch and 6.2 ohm of high-corner wiring, about 17.7, under the 20 that the plan sets at ff_hot.
+     - Codes 6 and 7 are chosen at slow MOS with fast passives at 1.08 V, where the switch is slowest. At ss MOS, 85 C, code 7 near 2.44 GHz, with the MIM 10 % under its typical value, the branch Q is 1074 ohm over 48.5 ohm of switch and 6.2 ohm of high-corner wiring, about 19.6 (20.6 with typical wiring), under the 20 that the plan sets at ff_hot.
      - minor
      - None needed for the rows. The tune bench's least tank amplitude there is 0.641 V against 0.4 V. At ff_hot the branch Q is 22.7 with typical wiring and 21.2 with high-corner wiring.
      - ``make corners`` (tank column at ss_108_85_bcs).
