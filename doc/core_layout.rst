@@ -259,7 +259,7 @@ The switch is 18 um wide in four 4.5 um fingers.
 Its on-resistance, from a single-device operating point in ngspice with the gate at vdd and 10 mV across it (a scratch deck, not committed), is 35.0 ohm at tt, 35.7 ohm at ff_hot and 48.5 ohm at ss_hot.
 
 The contacts and vias between the plates and the channel (Cont up to Via4) add up to 2.89 ohm at typical, which is 8.3 % of the switch's 35.0 ohm, so the 10 % budget is met at typical.
-With high-corner cut resistances they add up to 5.42 ohm, which is 11.2 % of the switch at ss_hot, so the budget is missed there when the high cut values and the slow switch are taken together.
+With high-corner cut resistances they add up to 5.42 ohm, which is 11.2 % of the switch at ss_hot, so the budget is missed there when the high cut values and the slow switch are taken together, and the case is listed in signoff/pending.
 The 16 um switch of the earlier drawing missed it in the same way (6.02 ohm against 55.0 ohm, 10.9 %, from the same scratch deck), which the earlier note hid by taking the architecture's 64 ohm for the switch.
 Counting metal and TopVia2 as well, the branch wiring is 3.5 ohm at typical and 6.2 ohm at the high corner.
 The Metal3 figure is the sheet solve of the earlier drawing, with 4 um fingers, and was not solved again for the 4.5 um fingers.

@@ -195,7 +195,7 @@ The plan allows at most 1.65 V across the gate oxide of every thin-oxide device,
 The pair was later made strong enough for a loop gain of 2 at ss_hot, and since the inductor's Q is highest when cold, the tank now swings up to about 1.17 V peak differential at 1.32 V and -40 C (the osc runs of the corner sweep of commit 719b278, at code 3 and 0.6 V).
 The record's tank column, the least amplitude over Vctrl in the chosen code, gives 0.92 to 1.10 V there.
 
-In an exploratory run of the sweep's osc deck at ss_132_m40_bcs (code 3, 0.6 V), copied with the plate nodes of one off b2 unit saved and not committed, the tank swung 1.18 V peak differential.
+In an exploratory run of the sweep's osc deck on the extracted core at ss_132_m40_bcs (code 3, 0.6 V), copied with the plate nodes of one off b2 unit saved and not committed, the tank swung 1.18 V peak differential.
 tankp ran from 0.66 to 2.02 V, and both plates of the off unit ran from 0.79 to 1.80 V while b2 stayed within 80 mV of 0 V.
 So the off unit's switch, pull-down and pull-up see about 1.8 V from gate to drain.
 Section A's varactors have their gate on the tank and their channel at vctrl, so at 0.2 V they see up to about 1.8 V as well.
@@ -241,6 +241,12 @@ With 1 Mohm feeds and 1.5 pF coupling plates the pn bench printed a bias-resisto
 Part of that figure was the bench's own 10 kohm vctrl source, which moves both sections alike and belongs to the PLL, so the term is now taken with vctrl driven stiffly.
 The rest falls as 1/(R C²) above the feed's corner, so the feeds are now 2 Mohm and the plates 3 pF, with about 3.4 pF on each gate.
 In the CI run of commit 30bef03 the pn bench printed -125.7 dBc/Hz at typical, an upper bound that gives each gate half the local Kvco.
+
+The corner sweep stopped after its first step
+---------------------------------------------
+``make corners`` ran its osc step over the whole range and then stopped, because signoff sim exits 1 when a row misses, and function_typical, a row for tt alone, misses at every other corner by design.
+Earlier records had been made with the target's commands run one by one, so this went unseen.
+Each sim step of the target now accepts exit 1 and goes on, and ``sweeps/report.py`` judges the figures and fails on any run that left none (commit 719b278).
 
 Gear integration read the amplitude low
 ---------------------------------------

@@ -191,7 +191,7 @@ The findings were worked by hand from those figures, and the two that needed a c
    * - K4
      - With high-corner cut resistances the bank unit's contacts and vias are 5.42 ohm, 11.2 % of the 48.5 ohm switch at ss_hot. The earlier note gave 9.4 % against the plan's 64 ohm, while the 16 um switch simulates at 55.0 ohm there (10.9 %).
      - minor
-     - None in the layout. The drawn-core note now takes the switch from a simulated operating point and states the miss at that corner. The 10 % holds at typical (8.3 %), and branch Q is the budget that the tank sees.
+     - None in the layout. The drawn-core note now takes the switch from a simulated operating point and states the miss at that corner. The 10 % holds at typical (8.3 %), and branch Q is the budget that the tank sees. Listed in signoff/pending.
      - Drawn-core note, wire resistance.
    * - K5
      - Codes 6 and 7 are chosen at slow MOS with fast passives at 1.08 V, where the switch is slowest. At ss MOS, 85 C, code 7 near 2.44 GHz, with the MIM 10 % under its typical value, the branch Q is 1074 ohm over 48.5 ohm of switch and 6.2 ohm of high-corner wiring, about 19.6 (20.6 with typical wiring), under the 20 that the plan sets at ff_hot.

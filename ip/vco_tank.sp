@@ -35,7 +35,7 @@ Xb2d vdd vss tankp tankn b2 vco_bank_unit
 
 .subckt vco_bank_unit vdd vss tankp tankn b
 * SWITCHED PAIR
-XCup tankp xp cap_cmim w=9u l=9.9u $ 135 fF, 68 fF differential with the switch on
+XCup tankp xp cap_cmim w=9u l=9.9u $ 135 fF, 68 fF differential on; sets the step, so code 7 reaches slow MOS with fast passives
 XCun tankn xn cap_cmim w=9u l=9.9u $ mirror of XCup
 XMs xp b xn vss sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u $ about 35 ohm, branch Q 22 at the top of the band
 

@@ -55,7 +55,7 @@ The bank units were then made larger (9 x 9.9 um with an 18 um switch) so that s
 doc/core_layout.rst describes the drawing and its wire resistance.
 
 Outside CI, `make corners` (doc/corners.rst, commit 719b278) finds every row met over the whole range, with a band guard of at least 5.3 MHz and at least 6.1 MHz over 2.4835 GHz at 1.0 V.
-Device stress is not: at 1.32 V and -40 C the tank swings up to about 1.17 V peak differential, and an exploratory run puts the plates of an off bank unit at 1.80 V over their gates and section A's varactors at about 1.8 V over vctrl, against the 1.65 V that the design allows (design notes, device stress).
+Device stress is not: at 1.32 V and -40 C the tank swings up to about 1.17 V peak differential, and an exploratory run on the extracted core puts the plates of an off bank unit at 1.80 V over their gates and section A's varactors at about 1.8 V over vctrl, against the 1.65 V that the design allows (design notes, device stress).
 That case stands in `signoff/pending`.
 The Verilog-A model and the band-select logic are not built, so their rows stand open there too.
 
