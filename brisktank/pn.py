@@ -216,6 +216,7 @@ def main():
         "code": code,
         "f0_ghz": centre["f_hz"] / 1e9,
         "tank_amp_v": centre["tank_v"],
+        "tail_ma": abs(column(centre["data"], "i(l.xfilter.xlt.lt)")[centre["window"]].mean()) * 1e3,
         "q_tank": q,
         "rp_ohm": rp,
         "gm_side_ms": gm_side * 1e3,

@@ -91,6 +91,61 @@ def core_net(net):
     return inner_net(text, net, found[0])
 
 
+def _cells(text):
+    cells = {}
+    for name, ports, body in re.findall(r"(?ims)^\.subckt\s+(\S+)[ \t]*([^\n]*)\n(.*?)^\.ends", text.lower()):
+        lines = [line.split() for line in body.split("\n") if line.strip() and not line.lstrip().startswith("*")]
+        cells[name] = (ports.split(), [[word for word in words if "=" not in word] for words in lines])
+    return cells
+
+
+def bank_plates(text, instance="xcore", nodes=None):
+    """Every bank plate inside vco_core with the bit that drives its switch gate, as top-level names.
+
+    A plate is the drain or source of a thin-oxide NMOS whose gate is one of the bit ports and whose
+    other end is not vss, which holds for the schematic's units and for the extracted, renumbered fingers.
+    """
+    cells = _cells(text)
+    if "vco_core" not in cells:
+        raise SimulationError("the netlist has no .subckt vco_core")
+    ports = cells["vco_core"][0]
+    nodes = [node.lower() for node in (nodes or ports)]
+    if len(nodes) != len(ports):
+        raise SimulationError(f"vco_core has {len(ports)} ports, the instance {len(nodes)} nodes")
+    top = dict(zip(ports, nodes))
+    bits, vss = {top[bit] for bit in ("b0", "b1", "b2") if bit in top}, top.get("vss")
+    found = set()
+
+    def walk(cell, prefix, nets, depth):
+        if depth > 8:
+            raise SimulationError(f"{cell} nests too deep")
+        for words in cells[cell][1]:
+            model, pins = words[-1], [nets.get(pin, f"{prefix}.{pin}") for pin in words[1:-1]]
+            if model in cells:
+                walk(model, f"{prefix}.{words[0]}", dict(zip(cells[model][0], pins)), depth + 1)
+            elif model == "sg13_lv_nmos" and len(pins) == 4 and pins[1] in bits:
+                found.update((plate, pins[1]) for plate in (pins[0], pins[2]) if plate != vss)
+
+    walk("vco_core", instance.lower(), top, 0)
+    if not found:
+        raise SimulationError("vco_core holds no bank switch on b0, b1 or b2")
+    return sorted(found)
+
+
+def core_plates():
+    """The bank plates of vco_core, with their bits, in the netlist that signoff gave this run."""
+    path = Path(setting("netlist"))
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SimulationError(f"cannot read {path} ({error})") from None
+    found = [words for words in map(str.split, flat_top().split("\n"))
+             if [word for word in words if "=" not in word][-1].lower() == "vco_core"]
+    if len(found) != 1:
+        raise SimulationError(f"{TOP} holds {len(found)} instances of vco_core, the benches expect one")
+    return bank_plates(text, found[0][0], [word for word in found[0][1:] if "=" not in word][:-1])
+
+
 # BENCH SOURCES
 # Every bench drives the pins through real source impedances with real edges.
 def sources(vdd, ibias, code, vctrl, en_at=None, vctrl_ohms=10e3):

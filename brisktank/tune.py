@@ -4,17 +4,36 @@ import numpy as np
 
 from brisktank import measure, rig
 from brisktank.oscillator import Sweep
+from brisktank.waves import column
 
 VCTRL = [round(0.2 + 0.1 * step, 1) for step in range(9)]
 
 
+# DEVICE STRESS
+# Gate against channel of every thin-oxide device that the tank swings: both varactor sections,
+# the pair, and each bank plate against the bit on its switch and pull-device gates.
+def stress_pairs():
+    gates = [rig.core_net(f"xtank.{net}") for net in ("gbp", "gbn")]
+    return [("tankp", "vctrl"), ("tankn", "vctrl"), *[(gate, "vctrl") for gate in gates],
+            ("tankp", "common"), ("tankn", "common"), ("tankp", "tankn"), *rig.core_plates()]
+
+
+def stress(run, pairs):
+    data, window = run["data"], run["window"]
+    return max(float(np.abs(column(data, f"v({a})")[window] - column(data, f"v({b})")[window]).max())
+               for a, b in pairs)
+
+
 def main():
-    sweep = Sweep("tune")
+    pairs = stress_pairs()
+    nodes = sorted({node for pair in pairs for node in pair})
+    sweep = Sweep("tune", probes=tuple(f"v({node})" for node in nodes))
     choice = sweep.choose()
     runs = [sweep.run(choice.code, vctrl) for vctrl in VCTRL]
     frequencies = np.array([run["f_hz"] for run in runs])
     for vctrl, run in zip(VCTRL, runs):
-        print(f"at {vctrl:.1f} V: {run['f_hz'] / 1e9:.5f} GHz, tank {run['tank_v']:.4f} V, buffer {run['buffer_v']:.4f} V")
+        print(f"at {vctrl:.1f} V: {run['f_hz'] / 1e9:.5f} GHz, tank {run['tank_v']:.4f} V, buffer {run['buffer_v']:.4f} V,"
+              f" stress {stress(run, pairs):.4f} V")
     rig.report({
         "code": choice.code,
         "f_low_ghz": choice.f_low_hz / 1e9,
@@ -24,6 +43,7 @@ def main():
         "kvco_max_mhz_v": measure.worst_step_slope(np.array(VCTRL), frequencies) / 1e6,
         "tank_amp_v": min(run["tank_v"] for run in runs),
         "buf_amp_v": min(run["buffer_v"] for run in runs),
+        "stress_v": max(stress(run, pairs) for run in runs),
         "search_runs": choice.evaluations,
     })
 

@@ -30,15 +30,15 @@ XCfilter12 gate vss cap_cmim w=70u l=70u $ filter unit
 XCfilter13 gate vss cap_cmim w=70u l=70u $ filter unit
 XCfilter14 gate vss cap_cmim w=70u l=70u $ filter unit
 
-* The tail's channel and overlaps take about 0.25 pC from the filter when en rises.
+* The tail's channel and overlaps take about 0.21 pC from the filter when en rises.
 * XCcomp gives back a similar charge from a buffered copy of en, so the gate dips by little.
-XCcomp enable gate cap_cmim w=14u l=14u $ 0.3 pF, sized on the enable transient
+XCcomp enable gate cap_cmim w=12.9u l=12.9u $ 0.26 pF, sized on the enable transient
 
 * TAIL MIRROR
 * The cascode holds the tail's Vds at the reference's, so the current no longer follows the pair's common node.
-XMcas tail vcas tailmid vss sg13_lv_nmos w=600u l=0.2u ng=80 as=116.25p ad=114p ps=646u pd=630.4u $ x80 of XMrefcas, Vdsat near 0.1 V at 4 mA
-XMtail tailmid gate tailsource vss sg13_lv_nmos w=1200u l=0.3u ng=160 as=230.2p ad=228p ps=1276u pd=1261u $ x80, Vdsat 0.12 V at 4 mA
-XMswitch tailsource en vss vss sg13_lv_nmos w=240u l=0.13u ng=160 as=46.05p ad=45.6p ps=304.4u pd=300.8u $ 12 mV at 4 mA
+XMcas tail vcas tailmid vss sg13_lv_nmos w=510u l=0.2u ng=68 as=99.15p ad=96.9p ps=551.44u pd=535.84u $ x68 of XMrefcas, Vdsat near 0.1 V at 3.4 mA
+XMtail tailmid gate tailsource vss sg13_lv_nmos w=1020u l=0.3u ng=136 as=196.05p ad=193.8p ps=1087.28u pd=1071.68u $ x68, so the cold tank stays under the varactor's 1.65 V at 1.32 V
+XMswitch tailsource en vss vss sg13_lv_nmos w=204u l=0.13u ng=136 as=39.21p ad=38.76p ps=259.28u pd=255.68u $ 12 mV at 3.4 mA
 
 * BUFFER BIAS
 XMleg pgate ibias legsource vss sg13_lv_nmos w=7.5u l=0.3u ng=1 as=2.55p ad=2.55p ps=15.68u pd=15.68u $ one tail finger

@@ -24,25 +24,26 @@ XRgn vbias gbn vss rhigh w=0.5u l=676u b=0 $ mirror of XRgp
 
 * BAND BANK
 * Binary weights as repeated units, 1 adds capacitance
-Xb0 vdd vss tankp tankn b0 vco_bank_unit
-Xb1a vdd vss tankp tankn b1 vco_bank_unit
-Xb1b vdd vss tankp tankn b1 vco_bank_unit
-Xb2a vdd vss tankp tankn b2 vco_bank_unit
-Xb2b vdd vss tankp tankn b2 vco_bank_unit
-Xb2c vdd vss tankp tankn b2 vco_bank_unit
-Xb2d vdd vss tankp tankn b2 vco_bank_unit
+Xb0 vdd vss vbias tankp tankn b0 vco_bank_unit
+Xb1a vdd vss vbias tankp tankn b1 vco_bank_unit
+Xb1b vdd vss vbias tankp tankn b1 vco_bank_unit
+Xb2a vdd vss vbias tankp tankn b2 vco_bank_unit
+Xb2b vdd vss vbias tankp tankn b2 vco_bank_unit
+Xb2c vdd vss vbias tankp tankn b2 vco_bank_unit
+Xb2d vdd vss vbias tankp tankn b2 vco_bank_unit
 .ends vco_tank
 
-.subckt vco_bank_unit vdd vss tankp tankn b
+.subckt vco_bank_unit vdd vss vbias tankp tankn b
 * SWITCHED PAIR
 XCup tankp xp cap_cmim w=9u l=9.9u $ 135 fF, 68 fF differential on; sets the step, so code 7 reaches slow MOS with fast passives
 XCun tankn xn cap_cmim w=9u l=9.9u $ mirror of XCup
 XMs xp b xn vss sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=19.52u $ about 35 ohm, branch Q 22 at the top of the band
 
 * PULL-DOWNS AND PULL-UPS
-* Weak devices, so that their resistance does not load the tank. Off, the plates sit at vdd and the switch junctions stay reverse biased.
+* Weak devices, so that their resistance does not load the tank.
+* Off, the plates sit at vbias rather than vdd, so that their swing stays under 1.65 V from the grounded gates at 1.32 V and the switch junctions stay reverse biased.
 XMdp xp b vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-down, about 100 kohm
 XMdn xn b vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ mirror of XMdp
-XMup xp b vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-up, about 300 kohm
-XMun xn b vdd vdd sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ mirror of XMup
+XMup xp b vbias vdd sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-up to vbias
+XMun xn b vbias vdd sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ mirror of XMup
 .ends vco_bank_unit

@@ -354,6 +354,8 @@ set well_x1 1.9
 set well_x2 9.6
 set ntap_x1 8.4
 set ntap_x2 9.2
+set vbias_col_x1 7.3     ;# clear of the pull-up gate bars, which end at 6.89
+set vbias_col_x2 7.74
 
 # Switch wiring, in um from the switch centre
 set strip_end [strip_half [expr {double($switch_w) / $switch_nf}] $switch_l]
@@ -430,11 +432,9 @@ foreach bit $bank_units {
         rect m2 [expr {min($x, $xo) - 0.1}] [expr {$y - 0.145}] [expr {max($x, $xo) + 0.1}] [expr {$y + 0.145}]
     }
 
-    # Sources to vss and vdd
+    # Pull-down sources to vss; the pull-up sources meet the vbias column on their Metal2 pads
     rect m1 -3.81 [expr {$y0 + 8.795}] $tie_x2 [expr {$y0 + 9.005}]
     rect m1 -3.81 [expr {$y0 + 1.795}] $tie_x2 [expr {$y0 + 2.005}]
-    rect m1 7.04 [expr {$y0 + 8.795}] $ntap_x2 [expr {$y0 + 9.005}]
-    rect m1 7.04 [expr {$y0 + 1.795}] $ntap_x2 [expr {$y0 + 2.005}]
 
     # Gates on a Metal4 comb to the bit line
     # The switch's bottom gate bar is taken out on Metal2 past the xp finger, because the xn plate covers the axis below the switch.
@@ -465,6 +465,10 @@ foreach bit $bank_units {
 foreach {bit x} $bit_x {
     rect m5 [expr {$x - 0.25}] 0 [expr {$x + 0.25}] [expr {$bank_top - $unit_pitch + 0.7}]
 }
+
+# vbias column on Metal2 over the pull-up sources, up to the vbias bar
+rect m2 $vbias_col_x1 [expr {$bank_y + 1.7}] $vbias_col_x2 [expr {$vbias_y2 - 0.2}]
+rect via2 [expr {$vbias_col_x1 + 0.07}] [expr {$vbias_y1 + 0.3}] [expr {$vbias_col_x2 - 0.07}] [expr {$vbias_y2 - 0.3}]
 
 # vdd from the n-tap column to the ring
 stack m1 m2 $ntap_x1 [expr {$bank_top - 0.8}] $ntap_x2 [expr {$bank_top - 0.2}]

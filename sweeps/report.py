@@ -12,7 +12,7 @@ ROWS = [("function_corners", "osc", "f_ghz", 2.25, 2.65), ("band_low", "tune", "
         ("band_high", "tune", "f_high_ghz", 2.4835, None), ("kvco", "tune", "kvco_max_mhz_v", None, 300),
         ("tank_amplitude", "tune", "tank_amp_v", 0.4, None), ("buffer_amplitude", "tune", "buf_amp_v", 0.2, None),
         ("band_low_guard", "tune", "low_margin_mhz", 5, None), ("tail_headroom", "osc", "tail_headroom_mv", 80, None),
-        ("sink_headroom", "osc", "sink_headroom_mv", 50, None)]
+        ("sink_headroom", "osc", "sink_headroom_mv", 50, None), ("device_stress", "tune", "stress_v", None, 1.65)]
 
 
 class ReportError(Exception):
@@ -68,7 +68,7 @@ def corners(build, names):
             if cells[-1].startswith("**"):
                 misses.append(f"{row} at {name}: {value:.4g}")
         rows.append(cells)
-    header = ["corner", "code", "f 0.6 V", "f 0.2 V", "f 1.0 V", "Kvco", "tank", "buffer", "guard", "tail", "sink"]
+    header = ["corner", "code", "f 0.6 V", "f 0.2 V", "f 1.0 V", "Kvco", "tank", "buffer", "guard", "tail", "sink", "stress"]
     return table(header, rows), misses
 
 
@@ -113,7 +113,8 @@ def corner_document(build, names, commit):
             " 0.2 and 1.0 V with the chosen code (tune bench), Kvco in MHz/V,"
             " amplitudes in V peak differential, and the guard in MHz under 2.400 GHz. Tail and sink are the least"
             " Vds - Vdsat of the tail and its cascode and of the buffer sinks in the osc bench, in mV, against the own"
-            " rows tail_headroom and sink_headroom.", "", *lines, "",
+            " rows tail_headroom and sink_headroom. Stress is the largest gate-to-channel voltage in the tune bench, in V,"
+            " against the own row device_stress.", "", *lines, "",
             "Mismatch", "--------", "",
             f"The osc bench at typical over {count} mismatch samples with seed 1.", "", *spread, "",
             "Start-up", "--------", "",
@@ -141,16 +142,16 @@ def current_plot(build, png):
                         if name.startswith(corner + "_ibias_"))
         if len(points) < 3:
             raise ReportError(f"{len(points)} pn runs at {corner}, the sweep asks for 5")
-        tail = np.array([ibias * 80e3 for ibias, _ in points])
+        tail = np.array([run["tail_ma"] for _, run in points])
         amplitude = np.array([run["tank_amp_v"] for _, run in points])
         noise = np.array([run["l_1mhz_dbc"] for _, run in points])
         amplitude_axis.plot(tail, amplitude, "o-", label=corner)
         noise_axis.plot(tail, noise, "o-", label=corner)
-        lines += [f"{corner} {ibias * 1e6:.0f} uA: tail {ibias * 80e3:.2f} mA, tank {run['tank_amp_v']:.3f} V,"
+        lines += [f"{corner} {ibias * 1e6:.0f} uA: tail {run['tail_ma']:.2f} mA, tank {run['tank_amp_v']:.3f} V,"
                   f" L(1 MHz) {run['l_1mhz_dbc']:.1f} dBc/Hz, loop gain {run.get('loop_gain', float('nan')):.2f}"
                   for ibias, run in points]
-    amplitude_axis.set(xlabel="tail current, 80 x ibias (mA)", ylabel="tank amplitude (V peak diff.)")
-    noise_axis.set(xlabel="tail current, 80 x ibias (mA)", ylabel="L(1 MHz), estimate (dBc/Hz)")
+    amplitude_axis.set(xlabel="tail current (mA)", ylabel="tank amplitude (V peak diff.)")
+    noise_axis.set(xlabel="tail current (mA)", ylabel="L(1 MHz), estimate (dBc/Hz)")
     for axis in (amplitude_axis, noise_axis):
         axis.grid(True, alpha=0.3)
         axis.legend()

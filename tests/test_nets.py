@@ -3,11 +3,13 @@ from pathlib import Path
 import pytest
 
 from brisktank import pn
-from brisktank.rig import SimulationError, core_net, inner_net
+from brisktank.rig import SimulationError, bank_plates, core_net, inner_net
 
 CASES = Path(__file__).parent / "cases"
 HIERARCHICAL = (CASES / "core_hierarchical.txt").read_text()
 FLAT = (CASES / "core_flat.txt").read_text()
+BANK_HIERARCHICAL = (CASES / "bank_hierarchical.txt").read_text()
+BANK_FLAT = (CASES / "bank_flat.txt").read_text()
 
 
 def test_hierarchical_core():
@@ -81,3 +83,34 @@ def test_pair_devices_of_a_flat_core(tmp_path, monkeypatch):
         pn.instances("vco_nothing")
     with pytest.raises(SimulationError, match="neither"):
         pn.instances("inductors")
+
+
+# BANK PLATES
+
+def test_bank_plates_hierarchical():
+    assert bank_plates(BANK_HIERARCHICAL) == [("xcore.xtank.xb0.xn", "b0"), ("xcore.xtank.xb0.xp", "b0"),
+                                              ("xcore.xtank.xb1a.xn", "b1"), ("xcore.xtank.xb1a.xp", "b1")]
+
+
+def test_bank_plates_flat():
+    assert bank_plates(BANK_FLAT) == [("xcore.net_n8_19_33_77", "b1"), ("xcore.net_n8_19_40_77", "b1"),
+                                      ("xcore.xtank_xb0_xn", "b0"), ("xcore.xtank_xb0_xp", "b0")]
+
+
+def test_bank_plates_on_bench_nodes():
+    nodes = "vdd 0 tankp tankn common vctrl bit2 bit1 bit0".split()
+    assert bank_plates(BANK_FLAT, "Xdut", nodes)[0] == ("xdut.net_n8_19_33_77", "bit1")
+
+
+@pytest.mark.parametrize("text, message", [
+    (FLAT, "no bank switch"),
+    (BANK_HIERARCHICAL.replace("vco_core", "vco_top"), "no .subckt vco_core"),
+])
+def test_bank_plates_missing(text, message):
+    with pytest.raises(SimulationError, match=message):
+        bank_plates(text)
+
+
+def test_bank_plates_port_count():
+    with pytest.raises(SimulationError, match="9 ports"):
+        bank_plates(BANK_FLAT, "xcore", ["vdd", "0"])

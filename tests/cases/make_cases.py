@@ -163,8 +163,46 @@ Cw3 xtank_gbn vss 3.1e-15
 """
 
 
+# BANK NETLISTS
+# Two units as the schematic gives them, and flat with anonymous plates, split fingers and a pull-down written drain on vss.
+BANK_HIERARCHICAL = """* Two bank units
+.subckt vco_bank_unit vdd vss vbias tankp tankn b
+XCup tankp xp cap_cmim w=9u l=9.9u
+XCun tankn xn cap_cmim w=9u l=9.9u
+XMs xp b xn vss sg13_lv_nmos w=18u l=0.13u ng=4
+XMdp xp b vss vss sg13_lv_nmos w=0.3u l=4u ng=1
+XMdn xn b vss vss sg13_lv_nmos w=0.3u l=4u ng=1
+XMup xp b vbias vdd sg13_lv_pmos w=0.3u l=4u ng=1
+XMun xn b vbias vdd sg13_lv_pmos w=0.3u l=4u ng=1
+.ends vco_bank_unit
+.subckt vco_tank vdd vss tankp tankn vctrl b2 b1 b0
+XMvap vctrl tankp vctrl vss sg13_lv_nmos w=68u l=0.5u ng=16
+Xb0 vdd vss vbias tankp tankn b0 vco_bank_unit
+Xb1a vdd vss vbias tankp tankn b1 vco_bank_unit
+.ends vco_tank
+.subckt vco_core vdd vss tankp tankn common vctrl b2 b1 b0
+Xpair tankp tankn common vss vco_pair
+Xtank vdd vss tankp tankn vctrl b2 b1 b0 vco_tank
+.ends vco_core
+"""
+
+BANK_FLAT = """* vco_core, extracted by Magic
+.subckt vco_core vdd vss tankp tankn common vctrl b2 b1 b0
+X0 tankp xtank_xb0_xp cap_cmim w=9u l=9.9u
+X1 xtank_xb0_xp b0 xtank_xb0_xn vss sg13_lv_nmos ad=0.76p pd=4.38u as=0.76p ps=4.38u w=4.5u l=0.13u
+X2 xtank_xb0_xn b0 xtank_xb0_xp vss sg13_lv_nmos ad=0.76p pd=4.38u as=0.76p ps=4.38u w=4.5u l=0.13u
+X3 vss b0 xtank_xb0_xp vss sg13_lv_nmos w=0.3u l=4u
+X4 net_n8_19_40_77 b1 net_n8_19_33_77 vss sg13_lv_nmos w=4.5u l=0.13u
+X5 vss b1 net_n8_19_40_77 vss sg13_lv_nmos w=0.3u l=4u
+X6 xtank_vbias b1 net_n8_19_40_77 vdd sg13_lv_pmos w=0.3u l=4u
+X7 vctrl tankp vctrl vss sg13_lv_nmos w=68u l=0.5u ng=16
+.ends vco_core
+"""
+
+
 def netlist_cases():
-    return {"core_hierarchical.txt": HIERARCHICAL_CORE, "core_flat.txt": FLAT_CORE}
+    return {"core_hierarchical.txt": HIERARCHICAL_CORE, "core_flat.txt": FLAT_CORE,
+            "bank_hierarchical.txt": BANK_HIERARCHICAL, "bank_flat.txt": BANK_FLAT}
 
 
 # Every other file in this folder is written here, so rerun this script after a change.

@@ -19,7 +19,7 @@ The core (the pair, both varactor sections, the fixed MIM and the band bank) is 
                    │                            │
   vco_tailfilter:  tail ── 9.1 pF bypass ── vss │
                    │                            │
-  vco_bias: cascode ── tail x80 ── en switch ── RC gate filter ── diode ── ibias 50 uA
+  vco_bias: cascode ── tail x68 ── en switch ── RC gate filter ── diode ── ibias 50 uA
 ```
 
 ## Results
