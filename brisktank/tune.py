@@ -10,8 +10,8 @@ VCTRL = [round(0.2 + 0.1 * step, 1) for step in range(9)]
 
 
 # DEVICE STRESS
-# Gate against channel of every thin-oxide device that the tank swings: both varactor sections,
-# the pair, and each bank plate against the bit on its switch and pull-device gates.
+# Gate against channel of both varactor sections and the pair, and each bank plate against the bit
+# on its switch and pull-device gates. The buffer followers are left out, near 0.6 V by estimate.
 def stress_pairs():
     gates = [rig.core_net(f"xtank.{net}") for net in ("gbp", "gbn")]
     return [("tankp", "vctrl"), ("tankn", "vctrl"), *[(gate, "vctrl") for gate in gates],

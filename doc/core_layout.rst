@@ -191,6 +191,7 @@ The switch has five source and drain strips, three on xp and two on xn.
 - xn is the half-turn of xp about the switch centre, so both sides have the same stack.
 
 The pull-up gates are tapped 0.85 um outward of the device centre, at the mirror image of the pull-down taps, so that the xp and xn columns have the same width.
+The pull-up sources are on vbias, not vdd, through a Metal2 column that runs over their source pads from the lowest unit up to the vbias bar on Metal3, while the NWell keeps its n-tap on vdd.
 The switch gate leaves its bottom gate bar on Metal2 to the left of the fingers, because the xn plate covers the axis below the switch.
 
 Cut counts below were taken with a scratch KLayout count (not committed) on the GDS of ``make layout``, and they are the same in every unit.

@@ -21,7 +21,7 @@ The own row loop_gain prints gm of one side at balance times Rp over 2 at every 
 Amplitude against tail current
 ------------------------------
 The NMOS-only pair swings about (2/π)·I·Rp, not the (4/π)·I·Rp of a complementary pair, so the tank amplitude follows the tail current almost in proportion.
-``make current-sweep`` runs the pn bench at tt and ss_hot with ibias from 35 to 55 uA, which sets the tail at 80 times ibias.
+``make current-sweep`` runs the pn bench at tt and ss_hot with ibias from 35 to 55 uA, which sets the tail current through the mirror.
 
 .. image:: amplitude_current.png
 
@@ -75,9 +75,9 @@ The NMOS-only pair swings about (2/π)·I·Rp, not the (4/π)·I·Rp of a comple
 
 The amplitude grows almost in proportion to the current at both corners, so the pair stays current-limited over the whole range.
 The phase-noise estimate gains only 1.0 dB at tt and 1.8 dB at ss_hot from 2.8 to 4.4 mA. The Leeson term falls by about 4 dB over that range, but the gate-feed term stays near -126 dBc/Hz and the AM-to-PM term grows with current (at tt from -133.1 to -126.3 dBc/Hz), so above 4 mA the three terms are about equal.
-We keep 4 mA at 50 uA.
-At the low end of ibias (45 uA, the ss_hot corner) that leaves 0.58 V of tank and a loop gain of 2.42, while 35 uA would leave 0.47 V and 2.14, close to both rows.
-More current buys amplitude that no row needs and spends the power margin.
+We kept 4 mA at 50 uA, because at the low end of ibias (45 uA, the ss_hot corner) that left 0.58 V of tank and a loop gain of 2.42, while 35 uA would leave 0.47 V and 2.14, close to both rows, and more current buys amplitude that no row needs.
+From commit 65eabe3 the tail is 68 times ibias, 3.4 mA at 50 uA and 3.06 mA at 45 uA, between the rows for 35 and 40 uA, because device stress at 1.32 V and -40 C called for less tank (see that note).
+The table and plot are from commit d1e9315, where ``sweeps/report.py`` took the tail as 80 times ibias; it now plots the tail current that the pn bench measures (tail_ma).
 
 Tail current follows its drain
 ------------------------------
@@ -86,7 +86,7 @@ The mirror bench sweeps the tail drain over 0.45 to 1.0 V, the range of the comm
 On the bias cell of commit 08e181f it gives 29 to 33 % (``signoff sim signoff/vco.toml mirror`` on that cell).
 
 The tail is now cascoded.
-XMcas (600 um / 0.2 um) sits between the tail drain and XMtail, and the reference has the matching XMrefcas, so XMtail and XMref see the same Vds.
+XMcas (510 um / 0.2 um since commit 65eabe3, 600 um before) sits between the tail drain and XMtail, and the reference has the matching XMrefcas, so XMtail and XMref see the same Vds.
 The cascode gate is set by an always-on leg with its own MIM, so it holds while en is low.
 In the CI run of commit dfc1dfe the mirror bench gives 2.60 % at tt, 2.16 % at ss_cold, 2.83 % at ss_hot and 2.72 % at ff_hot against the own row tail_drain_spread of 5 %.
 
@@ -146,7 +146,7 @@ An early range sweep of the osc bench on the schematic core, on an uncommitted t
 The sinks' 0.1 V of rppd degeneration takes its headroom at the corner where the followers' outputs sit lowest.
 The degeneration resistors are now 10 um long in place of 13 um, about 77 mV, with the 13:1 ratio kept.
 ``signoff sim sweeps/range.toml startup --corner sf_108_85_bcs`` then printed 57.2 mV, on an uncommitted tree with this change but before the fixed-MIM trim and the bank rewiring of commit 7363556.
-In the corner record of commit 719b278 (doc/corners.rst) the least sink headroom over the whole range is 55.3 mV at that corner, and the CI run of commit dfc1dfe gives 106.5 mV at ss_hot, the least of the CI corners.
+In the corner record of commit 719b278 the least sink headroom over the whole range is 55.3 mV at that corner, and 74.8 mV (ss MOS, 1.08 V, 85 C, fast passives) in that of commit 65eabe3 (doc/corners.rst), and the CI run of commit dfc1dfe gives 106.5 mV at ss_hot, the least of the CI corners.
 
 Layout moved the band
 ---------------------
@@ -184,29 +184,38 @@ We made three changes (commit 9847ff3):
 - The fixed MIM is 19.8 um square, and the nominal code is 3, which leaves three codes on one side and four on the other.
 
 A first trial with a 19.85 um fixed MIM, run as the tune bench at five crossings and at tt (``signoff sim``, uncommitted tree), left 7.5 MHz over 2.4835 GHz at code 0 at ff MOS, 1.32 V, -40 C with slow passives and 12.3 MHz under the compare at code 7 at ss MOS, -40 C with fast passives, so the fixed MIM was cut by about 6 fF to 19.8 um to share the margin.
-In the corner record of commit 719b278 (doc/corners.rst, the same circuit and layout as 9847ff3) every row holds over the whole range.
+In the corner record of commit 719b278 (the same circuit and layout as 9847ff3) every row holds over the whole range, and it holds again in that of commit 65eabe3 (doc/corners.rst) after the stress change, with a least guard of 5.04 MHz (tt MOS, 1.08 V, -40 C, fast passives, code 6).
 At 1.08 V, slow MOS with fast passives now starts its code at 2.3855 GHz (ss, -40 C, code 7), 2.3769 GHz (ss, 85 C, code 7), 2.3762 GHz (sf, -40 C, code 7) and 2.3923 GHz (sf, 85 C, code 6).
 The least guard is 5.3 MHz, at tt MOS, 1.08 V, 85 C with slow passives in code 0, and the least margin over 2.4835 GHz is 6.1 MHz, at sf MOS, 1.32 V, -40 C with slow passives.
 At tt the search picks code 3, which starts 17.6 MHz under the compare while code 2 starts 9.2 MHz over it (CI run of commit dfc1dfe).
 
-Device stress at 1.32 V and -40 C (open)
-----------------------------------------
+Device stress at 1.32 V and -40 C
+---------------------------------
 The plan allows at most 1.65 V across the gate oxide of every thin-oxide device, and its first estimate of the worst case was 1.51 V on the varactor, with the tank at about 0.62 V peak differential.
-The pair was later made strong enough for a loop gain of 2 at ss_hot, and since the inductor's Q is highest when cold, the tank now swings up to about 1.17 V peak differential at 1.32 V and -40 C (the osc runs of the corner sweep of commit 719b278, at code 3 and 0.6 V).
-The record's tank column, the least amplitude over Vctrl in the chosen code, gives 0.92 to 1.10 V there.
+The pair was later made strong enough for a loop gain of 2 at ss_hot, and since the inductor's Q is highest when cold, the tank swung up to about 1.17 V peak differential at 1.32 V and -40 C in the corner sweep of commit 719b278 (osc runs, code 3 and 0.6 V).
 
-In an exploratory run of the sweep's osc deck on the extracted core at ss_132_m40_bcs (code 3, 0.6 V), copied with the plate nodes of one off b2 unit saved and not committed, the tank swung 1.18 V peak differential.
-tankp ran from 0.66 to 2.02 V, and both plates of the off unit ran from 0.79 to 1.80 V while b2 stayed within 80 mV of 0 V.
-So the off unit's switch, pull-down and pull-up see about 1.8 V from gate to drain.
-Section A's varactors have their gate on the tank and their channel at vctrl, so at 0.2 V they see up to about 1.8 V as well.
-Section B's gates sit at 0.68 vdd, so by estimate they stay near 1.3 V from their channel.
-Scaling the plate swing of that run (0.48 V over vdd for 0.59 V on each tank node) by the osc amplitudes of the same sweep, every corner at 1.32 V and -40 C (0.87 to 1.17 V of tank) puts the off plates over 1.65 V, and the corners at 85 C or at 1.08 V stay under it.
+Two kinds of device went over the rating there.
+In an exploratory copy of that sweep's osc deck at ss_132_m40_bcs (code 3, 0.6 V, extracted core, inner nets saved, not committed), the plates of an off b2 unit ran from 0.79 to 1.80 V while b2 stayed within 80 mV of 0 V, so the unit's switch and pull devices saw 1.8 V from gate to drain.
+In an exploratory copy of the same sweep's tune deck at that corner (its chosen code 6, Vctrl 0.2 V), the tank swung 1.12 V, tankp peaked at 1.90 V, and section A's varactors, gate on the tank and channel at vctrl, saw 1.70 V.
+The off b0 plates there reached 1.70 V.
+Section A is worst at the chosen code and 0.2 V, not at code 3 and 0.6 V, so the design note's earlier estimate (a 24 % cut in amplitude) took the wrong run.
 
-This is not mended yet.
-The off plates could be held at the section-B bias (0.68 vdd) in place of vdd through their pull-ups, which puts their peak near 1.3 V and keeps the switch junctions reverse biased.
-Section A needs a lower amplitude at high supply and low temperature, or a coupled and lower-biased gate like section B.
-In that run tankp rose 0.70 V over vdd for 0.59 V of differential half-swing, so section A stays within 1.65 V over vctrl at 0.2 V only with about 0.89 V of tank at 1.32 V, 24 % under the 1.17 V of the cold corners there, while ss_hot keeps 0.555 V against 0.4 V.
-Both change the circuit and the drawn core and call for the whole-range sweep again, so the case is listed in signoff/pending.
+We made two changes.
+
+- The pull-ups of the bank plates go to vbias (0.68 vdd) in place of vdd, with their bodies still on vdd. An off plate then swings about vbias, so its peak stays near 1.3 V, and its trough stays above 0 V, so the switch junctions stay reverse biased. The drawn core takes vbias to the pull-up sources on a Metal2 column (drawn-core note). An exploratory .op of one pull-up with its source on vbias and 10 mV across it gives 0.18 to 0.47 Mohm over the corners, about what it was on vdd, so a plate that turns off settles in well under a microsecond.
+- The tail mirror is 68 times ibias in place of 80, 3.4 mA at 50 uA. In the tune deck above with ibias scaled to 85 %, which gives the same tail current but also scales the buffer and cascode legs, the tank fell to 0.967 V and section A's stress to 1.617 V, and at 80 % to 0.915 V and 1.588 V.
+
+The tune bench now prints stress_v, the largest gate-to-channel voltage over its nine runs: both varactor sections against vctrl, the pair's gate against its source and drain, and every bank plate against the bit on its switch and pull-device gates.
+The plates are found through their switches in whichever netlist the run uses, because the extracted core names only the b0 unit's plates.
+The own row device_stress holds it at 1.65 V.
+With the two changes, ``signoff sim sweeps/range.toml tune --corner ss_132_m40_bcs`` and ``signoff sim signoff/vco.toml tune --corner tt`` on the tree of commit 65eabe3 gave 1.584 V (chosen code 7, tank 0.917 V) and 1.320 V (code 3).
+``signoff sim signoff/vco.toml pn --corner ss_hot`` on the same tree gave a loop gain of 2.23 (2.48 before), 0.506 V of tank at code 1 and 0.6 V, and -119.4 dBc/Hz.
+
+In the corner record of commit 65eabe3 (doc/corners.rst) the stress is at most 1.596 V, at fs MOS, 1.32 V, -40 C with fast passives, and 1.520 to 1.533 V at the four corners of 1.32 V and -40 C with slow passives, whose codes 0 and 1 leave most bank units off.
+At 85 C or 1.08 V it stays at or under 1.41 V.
+
+The margin under 1.65 V still comes from the tank amplitude alone, because section A's gate sits at vdd.
+A coupled, lower-biased gate like section B's would remove that dependence, at the cost of two more 3 pF MIMs and 2 Mohm feeds in the drawn core and a shifted C-V step.
 
 Tank straps too close on TopMetal2
 ----------------------------------
@@ -224,7 +233,7 @@ Start-up time moved in whole periods
 The startup bench took t90 at the centre of the first period whose amplitude reached 90 %, so it moved in steps of one period (0.42 ns).
 Starts of 0.5 and 2 mV, which should move t90 by about ±0.35 ns (growth 0.505 ns times ln 2), gave +0.42 and -0.01 ns in the first corner record.
 The settling time is now interpolated between the last low period and the first settled one, and a test with a known exponential start checks the ln 2 shift.
-The same checks then gave +0.30 and -0.29 ns in the corner record of commit 27c5954, and +0.28 and -0.28 ns in that of commit 719b278 (doc/corners.rst).
+The same checks then gave +0.30 and -0.29 ns in the corner record of commit 27c5954, and +0.28 and -0.28 ns in that of commit 719b278, and +0.34 and -0.37 ns against ±0.40 ns in that of commit 65eabe3 (doc/corners.rst).
 
 Varactor tuned too steeply
 --------------------------
@@ -233,7 +242,7 @@ The cause is the narrow C-V step of an inversion-mode device, which lies near Vc
 We split the varactor into two sections of 68 um each.
 Section B is coupled through cap_cmim and biased at 0.68 vdd through rhigh, so its step lies about 0.35 V below section A's.
 The same exploratory deck then gave 247 MHz/V and 145 MHz of span.
-On the extracted core the steepest 0.1 V step is 258.0 MHz/V at ss_hot in the CI run of commit dfc1dfe, and 265.9 MHz/V at ff MOS, 1.08 V, 85 C with slow passives in the corner record of commit 719b278.
+On the extracted core the steepest 0.1 V step is 258.0 MHz/V at ss_hot in the CI run of commit dfc1dfe, and 265.9 MHz/V at ff MOS, 1.08 V, 85 C with slow passives in the corner record of commit 719b278. With less tank from commit 65eabe3 the same corner gives 277.0 MHz/V (doc/corners.rst).
 
 Section B's gate feed was too noisy
 -----------------------------------
@@ -292,7 +301,7 @@ The own row sink_headroom of 50 mV holds their Vds - Vdsat at every corner.
 Gate dip at enable
 ------------------
 With 51.5 pF on the tail gate the dip at enable was 4.9 mV, about 6 % of the tail current, and the falling tail drain doubled the charge drawn (exploratory).
-The filter capacitor is now 103 pF, and a 0.3 pF capacitor driven from a buffered copy of en returns most of the charge.
+The filter capacitor is now 103 pF, and a 0.3 pF capacitor driven from a buffered copy of en returns most of the charge (0.25 pF since the tail went to 68 times ibias, in step with its gate charge).
 The exploratory deck, with the tail drain held at 0.4 V and with a pair stand-in, then gave 2 to 3.4 mV over the corners.
 The startup bench's own row tail_after_enable holds what is left, and the compensation capacitor couples vdd into the gate by about 0.3 %.
 

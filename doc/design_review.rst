@@ -30,7 +30,7 @@ No limit was eased for any of them.
      - Start-up from 1 mV could not happen as planned: the kick decays in about 1.3 ns while the bias filter brought the tail up over tens of ns, and ``.ic`` without ``uic`` put 0.33 mA in the inductor.
      - serious
      - The reference and the gate filter stay charged while en is low; en switches the tail through a series NMOS (12 mV at 4 mA). The startup bench starts from the disabled operating point with no inductor current and a 1 mV differential kick, with vntol 1 nV.
-     - startup bench prints start_mv beside t90_ns and growth_ns. ``make corners`` runs the other starts and the halved step at ss_cold (doc/corners.rst): t90 moves by +0.28 ns from 0.5 mV and by -0.28 ns from 2 mV, against ±0.35 ns (growth 0.498 ns times ln 2), and by 0.06 % with the step halved (record of commit 719b278). The first record moved in whole periods (+0.42 and -0.01 ns), because t90 was taken at a period centre, so ``measure.settling_time`` now interpolates between periods and a test holds the ln 2 shift.
+     - startup bench prints start_mv beside t90_ns and growth_ns. ``make corners`` runs the other starts and the halved step at ss_cold (doc/corners.rst): t90 moves by +0.28 ns from 0.5 mV and by -0.28 ns from 2 mV, against ±0.35 ns (growth 0.498 ns times ln 2), and by 0.06 % with the step halved (record of commit 719b278). On commit 65eabe3 the shifts are +0.34 and -0.37 ns against ±0.40 ns (growth 0.583 ns) and 0.1 % with the step halved. The first record moved in whole periods (+0.42 and -0.01 ns), because t90 was taken at a period centre, so ``measure.settling_time`` now interpolates between periods and a test holds the ln 2 shift.
    * - R4
      - The device's own flicker corner stood in for Leeson's 1/f\ :sup:`3` corner, and the AM-to-PM term of tail noise near 1 MHz was left out.
      - serious
@@ -156,7 +156,7 @@ Findings while closing the corners and drawing the core
      - ``make corners`` on commit 7122d4f: at 1.08 V, slow MOS with fast passives needs more capacitance than code 7 gives. The band starts at 2.4122 GHz (ss, -40 C), 2.4049 GHz (ss, 85 C) and 2.4025 GHz (sf, -40 C) against at most 2.400 GHz, and sf at 85 C keeps only 3.6 MHz of the 5 MHz guard. The MIM's ±10 % moves the band by about three codes, and slow MOS adds 10 to 20 MHz on the same side.
      - serious
      - The drawn bank's step was 23.8 MHz at tt (code 3 to 4 at 0.2 V), against the plan's 30 to 35 MHz, because the plate wiring raises each unit's off-state capacitance. Each unit's MIM is now 9 x 9.9 um (135 fF) at 11.7 um pitch, its switch 18 um wide so that the branch Q holds, the fixed MIM 19.8 um, and the nominal code 3, which keeps three codes on one side and four on the other. Code 7 then starts at 2.3855 GHz at ss MOS, 1.08 V, -40 C with fast passives (14.5 MHz of guard), and code 0 at ff, 1.32 V, -40 C, slow passives, still reaches 2.4948 GHz.
-     - ``make corners`` on commit 719b278 (doc/corners.rst), every row met over the whole range; the CI corners hold (ss_cold and ss_hot have slow passives, ff_hot fast ones).
+     - ``make corners`` on commits 719b278 and 65eabe3 (doc/corners.rst), every row met over the whole range; the CI corners hold (ss_cold and ss_hot have slow passives, ff_hot fast ones).
 
 Review of the bank change
 -------------------------
@@ -177,12 +177,12 @@ The findings were worked by hand from those figures, and the two that needed a c
      - At ss MOS, 1.32 V, -40 C with fast passives the search picks code 6 at 2.3910 GHz, 4 MHz under the 2.395 GHz compare, so a band-select count error of that size picks code 7. Code 7 there spans 2.3688 to 2.4839 GHz (115.1 MHz, exploratory run of the sweep's tune deck with code 7), short of the plan's 83.5 MHz plus its 22 MHz step plus 10 MHz.
      - moderate
      - None in the circuit. Code 7 still covers, by 0.4 MHz at 1.0 V, so either code meets the band rows. The case is kept for the band-select logic, whose count error must stay under 5 MHz.
-     - ``make corners`` (code 6 chosen); the exploratory run of code 7.
+     - ``make corners`` on commit 719b278 (code 6 chosen); the exploratory run of code 7. On commit 65eabe3 the smaller tail moves that corner to code 7 with 25.7 MHz of guard.
    * - K2
      - At 1.32 V and -40 C the tank swings about 1.17 V peak differential. In an exploratory copy of the osc deck at ss_132_m40_bcs the plates of an off bank unit reach 1.80 V with their gates at 0 V, and tankp reaches 2.02 V, so section A's varactors see about 1.8 V over vctrl at 0.2 V. The plan's limit is 1.65 V, and its 1.51 V estimate assumed a 0.62 V tank.
      - serious
-     - None yet. Off plates biased at 0.68 vdd through their pull-ups would peak near 1.3 V, and section A needs a lower amplitude at high supply or a coupled gate. Both change the circuit and the drawn core. Listed in signoff/pending.
-     - The exploratory run (design notes, device stress); no committed bench measures stress yet.
+     - Bank pull-ups on vbias (0.68 vdd) in place of vdd, and the tail at 68 times ibias in place of 80 (commit 65eabe3). The worst case is section A at the chosen code and 0.2 V, not code 3 and 0.6 V, at 1.70 V in an exploratory copy of the tune deck before the change.
+     - Own row device_stress (tune bench, at most 1.65 V) in CI; ``make corners`` on commit 65eabe3 (stress column, 1.596 V at worst, fs MOS, 1.32 V, -40 C, fast passives).
    * - K3
      - The first trial was run on a tree with a 19.85 um fixed MIM at six corners only, and sf MOS at -40 C with fast passives, one of the three misses, had no figure.
      - moderate
@@ -203,3 +203,55 @@ The findings were worked by hand from those figures, and the two that needed a c
      - minor
      - Rewritten for code 3, the 9 x 9.9 um unit and the 18 um switch.
      - No test.
+
+Review of the stress change
+---------------------------
+
+The change of commit 65eabe3 (K2) was read apart from its design work, from the commit, the edited notes and the logs of its runs, with no simulation.
+The rows below are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The single-corner run at ss MOS, 1.32 V, -40 C with fast passives picked code 7, where every bank unit is on, so it did not test the off plates at the corners that failed.
+     - moderate
+     - None in the circuit. The corners at 1.32 V and -40 C with slow passives pick codes 0 and 1, where most units are off.
+     - ``make corners`` on commit 65eabe3, stress column at the four ``*_132_m40_wcs`` corners (1.520 to 1.533 V).
+   * - S2
+     - signoff/pending, the README, K1, K2 and three design notes still gave the old figures, 80 times ibias or 0.3 pF.
+     - moderate
+     - Rewritten for the changed circuit.
+     - No test.
+   * - S3
+     - A design note said that the tank falls faster than the current, while its own figures (0.86 of the tank for 0.85 of the current) say it falls slightly slower, and it did not say that scaling ibias also scales the buffer and cascode legs.
+     - minor
+     - Sentence removed, and the scaled legs named.
+     - No test.
+   * - S4
+     - Less amplitude raises Kvco, and the range's worst was 265.9 MHz/V against 300 MHz/V.
+     - moderate
+     - None needed. The worst is now 277.0 MHz/V (ff MOS, 1.08 V, 85 C, slow passives).
+     - ``make corners`` on commit 65eabe3 (Kvco column); row kvco in CI.
+   * - S5
+     - A pull-up with its source on vbias has less gate drive, so a plate that turns off during the band search could settle slowly.
+     - minor
+     - None needed. An exploratory .op gives 0.18 to 0.47 Mohm over the corners, about what it was on vdd.
+     - The design note on device stress. The band-select logic still has to allow for the settling when it is built.
+   * - S6
+     - The stress figure leaves out the buffer followers, whose gate is on the tank, while the comment said every device that the tank swings.
+     - minor
+     - Comment and row text narrowed to the devices checked. The followers see about 0.6 V from gate to drain by estimate.
+     - No test.
+   * - S7
+     - XCcomp's comment gave 0.26 pF for a 12.9 um MIM, about 0.25 pF.
+     - minor
+     - Comment mended.
+     - No test.
+

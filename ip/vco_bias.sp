@@ -32,7 +32,7 @@ XCfilter14 gate vss cap_cmim w=70u l=70u $ filter unit
 
 * The tail's channel and overlaps take about 0.21 pC from the filter when en rises.
 * XCcomp gives back a similar charge from a buffered copy of en, so the gate dips by little.
-XCcomp enable gate cap_cmim w=12.9u l=12.9u $ 0.26 pF, sized on the enable transient
+XCcomp enable gate cap_cmim w=12.9u l=12.9u $ 0.25 pF, sized on the enable transient
 
 * TAIL MIRROR
 * The cascode holds the tail's Vds at the reference's, so the current no longer follows the pair's common node.

@@ -44,6 +44,6 @@ XMs xp b xn vss sg13_lv_nmos w=18u l=0.13u ng=4 as=4.77p ad=3.42p ps=29.12u pd=1
 * Off, the plates sit at vbias rather than vdd, so that their swing stays under 1.65 V from the grounded gates at 1.32 V and the switch junctions stay reverse biased.
 XMdp xp b vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-down, about 100 kohm
 XMdn xn b vss vss sg13_lv_nmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ mirror of XMdp
-XMup xp b vbias vdd sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-up to vbias
+XMup xp b vbias vdd sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak pull-up to vbias, 0.2 to 0.5 Mohm
 XMun xn b vbias vdd sg13_lv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u $ mirror of XMup
 .ends vco_bank_unit

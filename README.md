@@ -54,10 +54,9 @@ The layout moved code 4 at tt down by 79 MHz, from 2.5181 GHz on the schematic t
 The bank units were then made larger (9 x 9.9 um with an 18 um switch) so that slow MOS with fast passives finds a code, and with a 19.8 um fixed MIM the search picks code 3 at typical.
 doc/core_layout.rst describes the drawing and its wire resistance.
 
-Outside CI, `make corners` (doc/corners.rst, commit 719b278) finds every row met over the whole range, with a band guard of at least 5.3 MHz and at least 6.1 MHz over 2.4835 GHz at 1.0 V.
-Device stress is not: at 1.32 V and -40 C the tank swings up to about 1.17 V peak differential, and an exploratory run on the extracted core puts the plates of an off bank unit at 1.80 V over their gates and section A's varactors at about 1.8 V over vctrl, against the 1.65 V that the design allows (design notes, device stress).
-That case stands in `signoff/pending`.
-The Verilog-A model and the band-select logic are not built, so their rows stand open there too.
+Outside CI, `make corners` (doc/corners.rst, commit 65eabe3) finds every row met over the whole range, with a band guard of at least 5.04 MHz, at least 13.5 MHz over 2.4835 GHz at 1.0 V, Kvco at most 277.0 MHz/V and device stress at most 1.596 V against 1.65 V.
+Stress was over 1.65 V at 1.32 V and -40 C until that commit, which put the bank pull-ups on vbias and the tail at 68 times ibias (design notes, device stress).
+The Verilog-A model and the band-select logic are not built, so their rows stand open in `signoff/pending`, beside the bank-unit cut budget of the drawn core (11.2 % against 10 % at ss_hot with high-corner cuts).
 
 ## Getting started
 
@@ -83,9 +82,8 @@ Only the last line of `signoff run`, SIGNOFF PASS, is signed off; SIGNOFF OPEN m
 | `make cases` | writes the pytest inputs in `tests/cases` |
 
 `JOBS` sets how many runs a sweep starts at once (4 unless given).
-For the corner record in doc/corners.rst the osc runs took 29 minutes with 7 jobs, the tune runs 79 minutes with 6, the start-up checks 29 minutes with 2 beside them and the mismatch samples 41 minutes with 8, so `make corners` takes about two and a half hours here.
-That record was made on the circuit and layout of commit 9847ff3.
-`make corners JOBS=7` ran its osc step on that commit and then stopped, because signoff sim exits 1 when a row misses (function_typical misses at every corner but tt), so commit 719b278 lets the sweep go on past missed rows, and the tune, start-up, mismatch and report steps were then run by hand with the commands of the target on that commit.
+The corner record in doc/corners.rst is from `make corners JOBS=8` on commit 65eabe3, run through in one go in about 94 minutes here (about 20 for osc, 42 for tune, 22 for mismatch and 10 for start-up).
+The record before it, of commit 719b278, was made in about two and a half hours with fewer jobs, and its steps after osc were run by hand, because signoff sim exits 1 when a row misses and the target then stopped; commit 719b278 lets the sweep go on past missed rows.
 
 ## Ports
 
