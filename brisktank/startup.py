@@ -14,7 +14,11 @@ KICK = 2.2  # volts on 1 fF, about 0.5 mV on each side of the tank
 
 
 def kicked(name, code, kick, stop, enable=True, step=STEP):
-    """The whole oscillator from its disabled operating point, the tank kicked by a 1 ps edge through 1 fF a side."""
+    """The whole oscillator from its disabled operating point, the tank kicked by a 1 ps edge through 1 fF a side.
+
+    rshunt puts 1e15 ohm from every node to ground, because with the tail switch off the tail's source node
+    has only junction leakage, and at tt ngspice stopped at the first time point without it.
+    """
     corner = rig.corner()
     vdd = corner["vdd"]
     kick_at = EN_AT + 50e-12
@@ -22,7 +26,7 @@ def kicked(name, code, kick, stop, enable=True, step=STEP):
     body = [rig.flat_top(), rig.sources(vdd, corner["ibias"], code, VCTRL, en_at=en_at),
             f"vkickp kickp 0 pwl(0 0 {kick_at:.6g} 0 {kick_at + 1e-12:.6g} {kick:.6g})", "ckickp kickp tankp 1f",
             f"vkickn kickn 0 pwl(0 0 {kick_at:.6g} 0 {kick_at + 1e-12:.6g} {-kick:.6g})", "ckickn kickn tankn 1f",
-            ".option vntol=1e-9",
+            ".option vntol=1e-9 rshunt=1e15",
             ".control", "set wr_singlescale", "set wr_vecnames", "save tankp tankn en i(l.xfilter.xlt.lt)",
             f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
             "let vtank = v(tankp) - v(tankn)", "let ven = v(en)",

@@ -267,6 +267,8 @@ The Metal3 figure is the sheet solve of the earlier drawing, with 4 um fingers, 
 
 Cont, Via1 and Via2 take 2.59 ohm of the typical figure and 4.75 ohm of the high one.
 The 4.5 um fingers leave room for one row of 13 contacts or 10 vias per strip, so these three levels can only come down with a different finger geometry in the schematic.
+Weighting each strip by the square of the current it carries, four fingers give 0.0875 times the resistance of a single cut at each level (10 cuts on each 4.5 um strip), two 9 um fingers 0.075 times and one 18 um finger 0.05 times, so fewer and longer fingers are the way to meet the 10 % at ss_hot.
+Neither fits the 11.7 um unit pitch with the plates above and below the switch, so that is a redraw of the bank, which was not done in this change.
 The sheet solve also shows the Via3 cuts next to the fingers carrying more than their share, which adds about 0.07 ohm at typical to the count-based Via3 figure.
 
 Two 135 fF MIMs in series give 890 ohm of reactance at 2.65 GHz, the top of the band, so at ff_hot the branch Q is 22.7 with the switch and the typical wiring (39.2 ohm) and 21.2 with the high-corner wiring (41.9 ohm).

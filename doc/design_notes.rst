@@ -257,6 +257,13 @@ The corner sweep stopped after its first step
 Earlier records had been made with the target's commands run one by one, so this went unseen.
 Each sim step of the target now accepts exit 1 and goes on, and ``sweeps/report.py`` judges the figures and fails on any run that left none (commit 719b278).
 
+The start-up bench stopped at its first time point
+---------------------------------------------------
+The first CI run on the changed tail (a clean clone of commit 6cb5121) failed the startup bench at tt, where the kick calibration, with the tail switch off for the whole run, stopped with ngspice's "Timestep too small" at its first time point on the tail's source node.
+With the switch off that node has only junction leakage to hold it, and the run had passed at every corner before the tail went to 136 fingers.
+Both kicked runs now carry ``.option rshunt=1e15``, 1e15 ohm from every node to ground, which draws 1 fA per volt and lets the node settle.
+``signoff sim signoff/vco.toml startup --corner tt`` then gave 8.68 ns and 5.53 mW, and the start-up checks of the corner record (commit 65eabe3) were run before this option.
+
 Gear integration read the amplitude low
 ---------------------------------------
 Runs with ``method=gear`` gave 0.665 V of tank amplitude where trapezoidal integration gave 0.705 V in the same exploratory deck, because gear damps a lossless oscillation numerically.
