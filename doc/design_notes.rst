@@ -16,7 +16,8 @@ At ss MOS, 85 C and 1.08 V it ran at a gm/Id near 4.4, so gm at balance was abou
 The pair is now 160 um / 0.2 um a side, drawn as two halves of 80 um with 16 fingers each.
 At the slow, hot corner this puts it in moderate inversion, and an exploratory .op of one lone side at 1.8 mA gave 19.2 mS of gm and 0.82 mS of gds.
 The shorter channel also sheds about as much gate capacitance as the wider device adds.
-The own row loop_gain prints gm of one side at balance times Rp over 2 at every corner, and in the CI run of commit dfc1dfe it gives 3.52 at tt, 5.01 at ss_cold, 2.48 at ss_hot and 2.81 at ff_hot, where the tank amplitude at ss_hot is now 0.555 V at its lowest over Vctrl.
+The own row loop_gain prints gm of one side at balance times Rp over 2 at every corner, and in the CI run of commit dfc1dfe it gives 3.52 at tt, 5.01 at ss_cold, 2.48 at ss_hot and 2.81 at ff_hot, where the tank amplitude at ss_hot was 0.555 V at its lowest over Vctrl.
+With the tail at 68 times ibias the CI run of commit 8f6bc94 gives 3.17 at tt, 4.32 at ss_cold, 2.23 at ss_hot and 2.52 at ff_hot, with 0.467 V of tank at ss_hot.
 
 Amplitude against tail current
 ------------------------------

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit work, and a second reading of the plan and the specification found three more cases later (R and S).
 The landed first cut was then run at corners outside CI and its drawn-core plan was read again (H), and the work on the corners and the drawn core found more (C).
 Each finding below holds its failing case, its severity, what we changed, and the run or test that now covers it.
-Runs named "CI" are the ``signoff run`` of ``signoff/vco.toml`` and ``signoff/core.toml`` inside ``.ci/run`` on a clean clone of commit dfc1dfe (28.3 minutes).
+Runs named "CI" are the ``signoff run`` of ``signoff/vco.toml`` and ``signoff/core.toml`` inside ``.ci/run`` on a clean clone of commit dfc1dfe (28.3 minutes), and for rows K2 and S1 to S7 those of commit 8f6bc94 (22.7 minutes), the first with the own row device_stress.
 No limit was eased for any of them.
 
 .. list-table::

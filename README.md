@@ -24,32 +24,32 @@ The core (the pair, both varactor sections, the fixed MIM and the band bank) is 
 
 ## Results
 
-Every figure below is from the `signoff run` of `signoff/vco.toml` inside `.ci/run` on a clean clone of commit dfc1dfe (CI took 28.3 minutes), whose table is left in `build/signoff/vco/spec/table.md`.
+Every figure below is from the `signoff run` of `signoff/vco.toml` inside `.ci/run` on a clean clone of commit 8f6bc94 (CI took 22.7 minutes), whose table is left in `build/signoff/vco/spec/table.md`.
 vco_core is simulated from its extracted layout in every bench, while vco_bias, vco_tailfilter and vco_buffer are still schematics with estimated wire loads, so signoff labels each row "met on the schematic".
 Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, slow passives, ibias 45 uA), ss_hot (1.08 V, 85 C, slow passives, ibias 45 uA) and ff_hot (1.32 V, 85 C, fast passives, ibias 55 uA).
 Every transistor row is met at all four corners, and the worst value over the corners that the row names is given.
 
 | row | limit | worst | where | bench |
 |---|---|---|---|---|
-| frequency, nominal code 3, 0.6 V, typical | 2.400 to 2.4835 GHz | 2.4435 GHz | tt | osc |
-| frequency, nominal code 3, every corner | 2.25 to 2.65 GHz | 2.3986 GHz | ss_hot | osc |
-| frequency over mismatch, 10 samples | 2.400 to 2.4835 GHz | 2.4451 GHz | tt | osc |
-| tank amplitude over mismatch, 10 samples | at least 0.4 V | 0.747 V | tt | osc |
-| band low edge, Vctrl 0.2 V, chosen code | at most 2.400 GHz | 2.3905 GHz | ss_cold (code 1) | tune |
-| band high edge, Vctrl 1.0 V, chosen code | at least 2.4835 GHz | 2.5082 GHz | ff_hot (code 5) | tune |
-| Kvco, 0.1 V steps | at most 300 MHz/V | 258.0 MHz/V | ss_hot | tune |
-| tank amplitude over 0.2 to 1.0 V | at least 0.4 V | 0.555 V | ss_hot | tune |
-| buffer output into 30 fF per side | at least 0.2 V | 0.395 V | ss_hot | tune |
-| start-up to 90 %, from 1 mV | at most 100 ns (stretch 50 ns) | 9.42 ns | ss_cold | startup |
-| tail filter attenuation at 2f0 | at least 12 dB | 25.1 dB | ff_hot | filter |
-| phase noise at 1 MHz, Leeson estimate (model) | at most -112 dBc/Hz (stretch -118) | -120.3 dBc/Hz | ss_hot | pn |
-| power, bias and buffer included | at most 7.5 mW | 6.28 mW | tt | startup |
+| frequency, nominal code 3, 0.6 V, typical | 2.400 to 2.4835 GHz | 2.4502 GHz | tt | osc |
+| frequency, nominal code 3, every corner | 2.25 to 2.65 GHz | 2.3994 GHz | ss_hot | osc |
+| frequency over mismatch, 10 samples | 2.400 to 2.4835 GHz | 2.4514 GHz | tt | osc |
+| tank amplitude over mismatch, 10 samples | at least 0.4 V | 0.641 V | tt | osc |
+| band low edge, Vctrl 0.2 V, chosen code | at most 2.400 GHz | 2.3878 GHz | ff_hot (code 5) | tune |
+| band high edge, Vctrl 1.0 V, chosen code | at least 2.4835 GHz | 2.4971 GHz | ss_cold (code 2) | tune |
+| Kvco, 0.1 V steps | at most 300 MHz/V | 262.5 MHz/V | ss_hot | tune |
+| tank amplitude over 0.2 to 1.0 V | at least 0.4 V | 0.467 V | ss_hot | tune |
+| buffer output into 30 fF per side | at least 0.2 V | 0.340 V | ss_hot | tune |
+| start-up to 90 %, from 1 mV | at most 100 ns (stretch 50 ns) | 9.33 ns | ss_cold | startup |
+| tail filter attenuation at 2f0 | at least 12 dB | 25.2 dB | ff_hot | filter |
+| phase noise at 1 MHz, Leeson estimate (model) | at most -112 dBc/Hz (stretch -118) | -119.4 dBc/Hz | ss_hot | pn |
+| power, bias and buffer included | at most 7.5 mW | 5.53 mW | tt | startup |
 
-The own rows hold as well: band guard at least 9.5 MHz (limit 5), loop gain at least 2.48 (limit 2, at ss_hot), tail shortfall after enable at most 3.5 % (limit 5), tail headroom at least 93.8 mV (limit 80), tail drain spread at most 2.83 % (limit 5) and sink headroom at least 106.5 mV (limit 50).
+The own rows hold as well: band guard at least 12.2 MHz (limit 5), device stress at most 1.41 V (limit 1.65, at ff_hot), loop gain at least 2.23 (limit 2, at ss_hot), tail shortfall after enable at most 3.0 % (limit 5), tail headroom at least 94.3 mV (limit 80), tail drain spread at most 2.83 % (limit 5) and sink headroom at least 109.6 mV (limit 50).
 Both stretch rows are met.
-The phase-noise figure is the power sum of the Leeson term with f3 from the impulse sensitivity, the AM-to-PM term and the gate-feed term, and the pn bench prints each term and the pessimistic device-corner bound (-112.9 dBc/Hz at ss_hot).
+The phase-noise figure is the power sum of the Leeson term with f3 from the impulse sensitivity, the AM-to-PM term and the gate-feed term, and the pn bench prints each term and the pessimistic device-corner bound (-111.9 dBc/Hz at ss_hot).
 
-`signoff run signoff/core.toml` in the same run ended SIGNOFF PASS on the drawn core: zero DRC errors, an LVS match, the planted layout fault caught, and f0 at code 3 from 2.3986 GHz (ss_hot) to 2.4746 GHz (ff_hot).
+`signoff run signoff/core.toml` in the same run ended SIGNOFF PASS on the drawn core: zero DRC errors, an LVS match, the planted layout fault caught, and f0 at code 3 from 2.3994 GHz (ss_hot) to 2.4817 GHz (ff_hot).
 The layout moved code 4 at tt down by 79 MHz, from 2.5181 GHz on the schematic to 2.4392 GHz extracted, so the fixed MIM was first trimmed from 20.85 um to 19.7 um square.
 The bank units were then made larger (9 x 9.9 um with an 18 um switch) so that slow MOS with fast passives finds a code, and with a 19.8 um fixed MIM the search picks code 3 at typical.
 doc/core_layout.rst describes the drawing and its wire resistance.
