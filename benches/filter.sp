@@ -45,8 +45,27 @@ cloadn_r outn_r 0 30f
 iinject_r 0 common_r dc 0 ac 1
 rinject_r common_r 0 1meg
 
+* The gate filters of the tails and their cascodes and section B's gate feeds carry no DC current, and the kit's
+* poly resistors admit an operating point at any huge voltage on them, so the solver starts near the right one. The
+* cores are extracted and flat.
+.nodeset v(ibias_f)=0.4 v(xbias_f.gate)=0.4 v(xbias_f.casgate)=0.75 v(xcore_f.xtank_gbp)=0.8 v(xcore_f.xtank_gbn)=0.8
+.nodeset v(ibias_r)=0.4 v(xbias_r.gate)=0.4 v(xbias_r.casgate)=0.75 v(xcore_r.xtank_gbp)=0.8 v(xcore_r.xtank_gbn)=0.8
+.csparam vdd={vdd}
+
 * The pair's sources load common alike in both copies, so the ratio of the common-node voltages is the ratio of the currents into them.
 .control
+* START POINT
+* A false operating point is named here rather than measured.
+op
+foreach node ibias_f tankp_f tankn_f common_f nbias_f outp_f outn_f xbias_f.refmid xbias_f.refsource xbias_f.vcas xbias_f.casgate xbias_f.pcas xbias_f.gate xbias_f.enable xbias_f.disable xbias_f.tailmid xbias_f.tailsource xbias_f.pgate xbias_f.legsource xbias_f.nbiassource xcore_f.xtank_vbias xcore_f.xtank_gbp xcore_f.xtank_gbn ibias_r tankp_r tankn_r common_r nbias_r outp_r outn_r xbias_r.refmid xbias_r.refsource xbias_r.vcas xbias_r.casgate xbias_r.pcas xbias_r.gate xbias_r.enable xbias_r.disable xbias_r.tailmid xbias_r.tailsource xbias_r.pgate xbias_r.legsource xbias_r.nbiassource xcore_r.xtank_vbias xcore_r.xtank_gbp xcore_r.xtank_gbn tail_f en vctrl b2 b1 b0
+  let level = v($node)
+  if level < -1 | level > vdd + 1
+    echo error: node $node starts at $&level V and lies more than 1 V outside the supply range
+    quit 1
+  end
+end
+
+* ATTENUATION
 ac lin 35 4.8g 4.97g
 let loss = db(v(common_r)) - db(v(common_f))
 meas ac atten_db min loss from=4.8g to=4.97g

@@ -13,6 +13,14 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abo
                     r"unable to open|no such vector|ic on non-existent node|could not find", re.I | re.M)
 
 
+REFERENCE_GUESS = 0.4  # V, the reference diode's Vgs at 45 to 55 uA
+CASCODE_GUESS = 0.75  # V, the cascode bias
+VBIAS_SHARE = 0.68  # section B's divider
+OUTSIDE = 1.0  # V beyond either rail that no node of this circuit reaches at its operating point
+ANALYSES = re.compile(r"^\s*(op|ac|noise|dc|tran)\b", re.I | re.M)
+START_BEGINS, START_ENDS = "start point begins", "start point ends"
+
+
 class SimulationError(Exception):
     pass
 
@@ -159,23 +167,137 @@ def sources(vdd, ibias, code, vctrl, en_at=None, vctrl_ohms=10e3):
         lines += [f"v{name} {name}_drive 0 {bit * vdd}", f"r{name} {name}_drive {name} 1k"]
     lines += [f"vtune vctrl_drive 0 {vctrl}", f"rtune vctrl_drive vctrl {vctrl_ohms:.6g}", "ctune vctrl 0 10p",
               f"ireference vdd ibias {ibias:.6g}", "rreference vdd ibias 1meg",
-              "cloadp outp 0 30f", "cloadn outn 0 30f"]
+              "cloadp outp 0 30f", "cloadn outn 0 30f", nodesets(vdd)]
     return "\n".join(lines)
 
 
+# The tail's gate filter, the cascode's gate filter and section B's gate feeds carry no DC current, and the kit's
+# poly resistors then admit an operating point at any huge voltage on them. A guess near the right voltage keeps
+# the solver off it.
+def nodesets(vdd):
+    gates = " ".join(f"v({core_net(f'xtank.{net}')})={VBIAS_SHARE * vdd:.4g}" for net in ("gbp", "gbn"))
+    return (f".nodeset v(ibias)={REFERENCE_GUESS} v(xbias.gate)={REFERENCE_GUESS} "
+            f"v(xbias.casgate)={CASCODE_GUESS} {gates}")
+
+
+# START POINT
+# A run whose operating point went astray crawls for half an hour, so the point is checked as ngspice prints it and
+# the run is stopped there. A transient prints its initial solution; any other run gets an op printed in full first.
+def start_point_lines(body):
+    """The deck's body with an op printed in full before its first analysis, unless that analysis is a transient."""
+    first = ANALYSES.search(body)
+    if not first or first[1].lower() == "tran":
+        return body
+    lines = ["op", f"echo {START_BEGINS}", "print all", f"echo {START_ENDS}"]
+    return body[:first.start()] + "\n".join(lines) + "\n" + body[first.start():]
+
+
+class StartPoint:
+    """Reads ngspice's output line by line and collects the node voltages of the run's start point."""
+
+    def __init__(self):
+        self.state, self.values, self.done = "before", {}, False
+
+    def feed(self, line):
+        text = line.strip()
+        if self.done:
+            return
+        if self.state == "before":
+            if text == "Initial Transient Solution":
+                self.state = "table"
+            elif text == START_BEGINS:
+                self.state = "printed"
+            return
+        if self.state == "table":
+            if text.startswith(("Node", "----", "Initial", "-----")) or (not text and not self.values):
+                return
+            if not text:
+                self.done = True
+                return
+            words = text.split()
+            if len(words) != 2:
+                raise SimulationError(f"unparsed line in the initial solution: {text!r}")
+            self._add(*words)
+            return
+        if text == START_ENDS:
+            self.done = True
+            return
+        if not text:
+            return
+        name, equals, value = text.partition("=")
+        if not equals:
+            raise SimulationError(f"unparsed line in the printed operating point: {text!r}")
+        self._add(name.strip(), value.strip())
+
+    def _add(self, name, value):
+        if "#" in name:
+            return
+        try:
+            self.values[name] = float(value)
+        except ValueError:
+            raise SimulationError(f"node {name} has the value {value!r} at the start point") from None
+
+
+def outside_supply(values, vdd, margin=OUTSIDE):
+    """Nodes whose start lies more than margin beyond 0 V or vdd, farthest first."""
+    found = [(name, value) for name, value in values.items()
+             if not (-margin <= value <= vdd + margin)]
+    return sorted(found, key=lambda item: -abs(item[1]))
+
+
+def expects_start(body):
+    """Whether ngspice will print a start point for this deck: a transient without uic, or an inserted op."""
+    first = ANALYSES.search(body)
+    if not first:
+        return False
+    if first[1].lower() != "tran":
+        return True
+    line = body[first.start():].split("\n", 1)[0]
+    return not re.search(r"\buic\b", line, re.I)
+
+
 def run(name, body):
-    """Run one deck in the bench's folder with the corner's header and the cells' netlist; return its log."""
+    """Run one deck in the bench's folder with the corner's header and the cells' netlist; return its log.
+
+    The run is stopped as soon as a node of its start point lies far outside the supply range, naming the node.
+    """
     where = folder()
+    vdd = float(setting("vdd"))
+    body = start_point_lines(body)
     deck = where / f"{name}.sp"
     deck.write_text("\n".join([f"* brisktank {name}", f".include {setting('header')}",
                                f".include {setting('netlist')}", body, ".end", ""]))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=where, capture_output=True, text=True,
-                          env=os.environ | {"OPENBLAS_NUM_THREADS": "1"}, timeout=1800)
-    log = done.stdout + done.stderr
+    start, lines, stray = StartPoint(), [], None
+
+    # ngspice's output is line-buffered, so the start point is read as it is printed and not when the run ends
+    errors = where / f"{name}.stderr"
+    with open(errors, "w") as stderr, subprocess.Popen(
+            ["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=where, stdout=subprocess.PIPE, stderr=stderr,
+            text=True, env=os.environ | {"OPENBLAS_NUM_THREADS": "1"}) as process:
+        for line in process.stdout:
+            lines.append(line)
+            if start.done or stray:
+                continue
+            try:
+                start.feed(line)
+            except SimulationError as error:
+                stray = str(error)
+            if start.done and outside_supply(start.values, vdd):
+                node, value = outside_supply(start.values, vdd)[0]
+                stray = f"node {node} starts at {value:.4g} V, outside 0 to {vdd:.4g} V by more than {OUTSIDE:g} V"
+            if stray:
+                process.kill()
+        code = process.wait()
+    log = "".join(lines) + errors.read_text()
+    errors.unlink()
     (where / f"{name}.log").write_text(log)
-    if done.returncode != 0 or ERRORS.search(log):
+    if stray:
+        raise SimulationError(f"{name}: {stray}; see {where / name}.log")
+    if code != 0 or ERRORS.search(log):
         found = ERRORS.search(log)
-        raise SimulationError(f"{name}: ngspice failed ({found[0] if found else f'exit {done.returncode}'}); see {where / name}.log")
+        raise SimulationError(f"{name}: ngspice failed ({found[0] if found else f'exit {code}'}); see {where / name}.log")
+    if expects_start(body) and not start.done:
+        raise SimulationError(f"{name}: ngspice printed no start point to check; see {where / name}.log")
     return log
 
 
