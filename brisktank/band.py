@@ -50,10 +50,10 @@ def _check_bits(bits):
         raise MeasureError(f"bits must be a positive whole number, not {bits}")
 
 
-def choose_code(freq_at, bits=3, vctrl_low=0.2, vctrl_high=1.0,
-                band_low_hz=2.400e9, band_high_hz=2.4835e9, guard_hz=5e6):
+def search_code(freq_at, bits=3, vctrl_low=0.2, band_low_hz=2.400e9, guard_hz=5e6):
+    """The lowest-capacitance code whose frequency at vctrl_low is at most the band's low edge less the guard."""
     _check_bits(bits)
-    memo = _Memo(freq_at)
+    memo = freq_at if isinstance(freq_at, _Memo) else _Memo(freq_at)
     threshold = band_low_hz - guard_hz
 
     # successive approximation, MSB first
@@ -61,5 +61,11 @@ def choose_code(freq_at, bits=3, vctrl_low=0.2, vctrl_high=1.0,
     for bit in (1 << n for n in reversed(range(bits))):
         if memo(code + bit - 1, vctrl_low) > threshold:
             code += bit
+    return code
 
+
+def choose_code(freq_at, bits=3, vctrl_low=0.2, vctrl_high=1.0,
+                band_low_hz=2.400e9, band_high_hz=2.4835e9, guard_hz=5e6):
+    memo = _Memo(freq_at)
+    code = search_code(memo, bits, vctrl_low, band_low_hz, guard_hz)
     return _judge(memo, code, vctrl_low, vctrl_high, band_low_hz, band_high_hz)

@@ -63,6 +63,18 @@ def amplitude(t, v, periods=20):
     return float(amp[-periods:].mean())
 
 
+def drift(t, v, periods=20):
+    """Relative change of the mean amplitude from the first to the second half of the last periods, signed."""
+    periods = _check_periods(periods)
+    if periods % 2:
+        raise MeasureError(f"periods must be even to split in halves, not {periods}")
+    _, amp = envelope(t, v)
+    if len(amp) < periods:
+        raise MeasureError(f"{len(amp)} whole periods, need {periods}")
+    early, late = amp[-periods:-periods // 2].mean(), amp[-periods // 2:].mean()
+    return float((late - early) / early)
+
+
 def settling_time(t, v, final, start, fraction=0.9):
     if not final > 0:
         raise MeasureError(f"final amplitude {final} is not positive")

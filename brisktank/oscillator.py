@@ -2,6 +2,11 @@ from brisktank import band, measure, rig
 from brisktank.waves import column
 
 STEP = 4e-12  # a hundredth of a period at 2.5 GHz
+SETTLED = 3e-3  # largest amplitude change between the halves of the measured window
+
+# A run from the enabled operating point settled to 0.1 % within 20 ns at tt and ss_hot in trial runs. One that has
+# not settled is run again, longer, rather than measured.
+STOPS = (25e-9, 100e-9)
 
 # HEADROOM PROBES
 # Vds - Vdsat of both tail devices and of both buffer sinks, with the kit model's own saturation voltage
@@ -21,8 +26,32 @@ def least(data, window, names):
     return float(min(column(data, name)[window].min() for name in names))
 
 
-def steady(name, code, vctrl, ibias=None, stop=40e-9, kick=0.01, probes=()):
-    """Run the oscillator from a kicked operating point and measure its last 20 periods."""
+def steady(name, code, vctrl, ibias=None, stops=STOPS, kick=0.01, probes=()):
+    """Run the oscillator from a kicked operating point and measure its last 20 periods, once they have settled."""
+    for stop in stops:
+        data = record(name, code, vctrl, ibias, stop, kick, probes)
+        time, tank = data["time"], column(data, "vtank")
+        crossings = measure.rising_crossings(time, tank)
+        if len(crossings) < 21:
+            problem = f"{len(crossings)} rising crossings in {stop * 1e9:.0f} ns, the oscillator did not start"
+        elif abs(measure.drift(time, tank)) > SETTLED:
+            problem = (f"the tank amplitude still moves by {100 * measure.drift(time, tank):.2f} % over the last "
+                       f"20 periods of a {stop * 1e9:.0f} ns run")
+        else:
+            break
+    else:
+        raise measure.MeasureError(f"{name}: {problem}")
+
+    window = time >= crossings[-21]
+    return {"f_hz": measure.frequency(time, tank), "tank_v": measure.amplitude(time, tank),
+            "buffer_v": measure.amplitude(time, column(data, "vout")),
+            "current_a": float(column(data, "isupply")[window].mean()),
+            "tail_headroom_v": least(data, window, ("tailroom", "cascoderoom")),
+            "sink_headroom_v": least(data, window, ("sinkroomp", "sinkroomn")),
+            "stop_s": stop, "data": data, "window": window}
+
+
+def record(name, code, vctrl, ibias, stop, kick, probes):
     corner = rig.corner()
     vdd = corner["vdd"]
     saves = ["tankp", "tankn", "outp", "outn", "vsupply#branch", *HEADROOM_NODES, *probes]
@@ -33,18 +62,7 @@ def steady(name, code, vctrl, ibias=None, stop=40e-9, kick=0.01, probes=()):
             "let vtank = v(tankp) - v(tankn)", "let vout = v(outp) - v(outn)", "let isupply = -i(vsupply)", *HEADROOM,
             f"wrdata {name}.txt vtank vout isupply {HEADROOM_VECTORS} {' '.join(probes)}", ".endc"]
     rig.run(name, "\n".join(body))
-    data = rig.table(name)
-    time, tank = data["time"], column(data, "vtank")
-    crossings = measure.rising_crossings(time, tank)
-    if len(crossings) < 21:
-        raise measure.MeasureError(f"{name}: {len(crossings)} rising crossings, the oscillator did not start")
-    window = time >= crossings[-21]
-    return {"f_hz": measure.frequency(time, tank), "tank_v": measure.amplitude(time, tank),
-            "buffer_v": measure.amplitude(time, column(data, "vout")),
-            "current_a": float(column(data, "isupply")[window].mean()),
-            "tail_headroom_v": least(data, window, ("tailroom", "cascoderoom")),
-            "sink_headroom_v": least(data, window, ("sinkroomp", "sinkroomn")),
-            "data": data, "window": window}
+    return rig.table(name)
 
 
 class Sweep:
@@ -64,3 +82,7 @@ class Sweep:
 
     def choose(self):
         return band.choose_code(self)
+
+    def code(self):
+        """The chosen code alone, without the run at 1.0 V that confirms its coverage."""
+        return band.search_code(self)

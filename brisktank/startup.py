@@ -9,7 +9,10 @@ from brisktank.waves import column
 
 VCTRL = 0.6
 EN_AT = 2e-9
-RECORD = 200e-9
+
+# The tank passes 90 % near 10 ns after enable at ss_cold, so a record of 45 ns holds it and two tail windows.
+# A start too slow for that record is run again over 110 ns, past the 100 ns limit.
+RECORDS = (45e-9, 110e-9)
 KICK = 2.2  # volts on 1 fF, about 0.5 mV on each side of the tank
 
 
@@ -53,11 +56,11 @@ def options():
 def main():
     found = options()
     vdd = rig.corner()["vdd"]
-    code = Sweep("startup").choose().code
+    code = Sweep("startup").code()
 
     # FINAL AMPLITUDE AND POWER
     # Taken from a run that starts at the enabled operating point, so a slow drift of the tail after enable can't hide.
-    enabled = steady("startup_enabled", code, VCTRL, stop=100e-9, probes=("i(l.xfilter.xlt.lt)",))
+    enabled = steady("startup_enabled", code, VCTRL, probes=("i(l.xfilter.xlt.lt)",))
     settled_tail = abs(column(enabled["data"], "i(l.xfilter.xlt.lt)")[enabled["window"]].mean())
     final = enabled["tank_v"]
 
@@ -67,7 +70,10 @@ def main():
     kick = KICK * found.start_mv * 1e-3 / start
 
     # START-UP FROM ENABLE
-    time, tank, en, start, tail = kicked("startup_run", code, kick, EN_AT + RECORD, step=STEP * found.step_scale)
+    for record in RECORDS:
+        time, tank, en, start, tail = kicked("startup_run", code, kick, EN_AT + record, step=STEP * found.step_scale)
+        if measure.envelope(time, tank)[1][-1] >= 0.9 * final:
+            break
     rising = np.flatnonzero((en[:-1] < vdd / 2) & (en[1:] >= vdd / 2))
     if len(rising) != 1:
         raise measure.MeasureError(f"en crossed half of vdd {len(rising)} times")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from brisktank.band import BandChoice, _check_bits, _judge, _Memo, choose_code
+from brisktank.band import BandChoice, _check_bits, _judge, _Memo, choose_code, search_code
 from brisktank.waves import MeasureError
 
 LSB = 32e6  # Hz a code
@@ -133,3 +133,14 @@ def test_nearest_centre_picks_nearest(near):
 def test_bad_frequency_fails(value):
     with pytest.raises(MeasureError):
         choose_code(lambda code, vctrl: value)
+
+
+# SEARCH ALONE
+# The benches that need only the code skip the run at 1.0 V.
+
+@pytest.mark.parametrize("shift", [0.0, 0.2, -0.2])
+def test_search_matches_choice_without_the_high_edge(shift):
+    curves = Curves(shift)
+    assert search_code(curves) == choose_code(Curves(shift)).code
+    assert {vctrl for _, vctrl in curves.calls} == {0.2}
+    assert len(curves.calls) == 3

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 import make_cases as cases
-from brisktank.measure import (amplitude, envelope, frequency, growth_time, rising_crossings, settling_time,
+from brisktank.measure import (amplitude, drift, envelope, frequency, growth_time, rising_crossings, settling_time,
                                worst_step_slope)
 from brisktank.waves import MeasureError, column, read_table
 
@@ -294,3 +294,31 @@ def test_settling_resolves_less_than_a_period():
 
     times = [settling_time(*growing_sine(grown(start), periods=60), final=1.0, start=0.0) for start in (1e-3, 2e-3)]
     assert times[0] - times[1] == pytest.approx(tau * np.log(2), rel=0.2)
+
+
+# DRIFT OF THE AMPLITUDE
+
+def ramped(growth, periods=40, samples=100):
+    t = np.arange(0, periods / cases.F0, 1 / (cases.F0 * samples))
+    return t, cases.AMP * (1 + growth * t * cases.F0) * np.sin(2 * np.pi * cases.F0 * t + cases.PHASE)
+
+
+def test_drift_of_steady_sine(sine):
+    t, v = sine
+    assert abs(drift(t, v)) < 1e-4
+
+
+@pytest.mark.parametrize("growth", [2e-3, -2e-3, 1e-2])
+def test_drift_of_ramped_envelope(growth):
+    # halves ten periods apart, so the change is about ten periods of growth over the earlier half's mean
+    t, v = ramped(growth)
+    expected = 10 * growth / (1 + 24.5 * growth)
+    assert drift(t, v) == pytest.approx(expected, rel=0.05)
+
+
+def test_drift_needs_whole_halves():
+    t, v = ramped(0.0, periods=12)
+    with pytest.raises(MeasureError, match="need 20"):
+        drift(t, v)
+    with pytest.raises(MeasureError, match="even"):
+        drift(*ramped(0.0), periods=7)
