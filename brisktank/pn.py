@@ -16,6 +16,11 @@ BOLTZMANN = 1.380649e-23
 PAIR = ("vco_pair", "XMpa", ("tankp", "tankn", "common", "0"))
 TAIL = ("vco_bias", "XMtail", ("xbias.tailmid", "xbias.gate", "xbias.tailsource", "0"))
 
+# Bias cell and the top-level net on its tail drain
+BIAS = ("vco_bias", "tail")
+SUPPLIES = {rig.PORTS["vdd"], rig.PORTS["vss"]}
+GATE_SETTLE = 0.01  # V
+
 
 def instances(cell):
     """Instance lines of a cell as this run simulates it, each as a list of words.
@@ -68,7 +73,7 @@ def drain_noise(name, part, volts):
     body = [f"vdrain d 0 {drain:.6g}", f"vgate g 0 {gate:.6g} ac 1", f"vsource s 0 {source:.6g}", f"vbulk b 0 {bulk:.6g}",
             "vsense d dd 0", f"XMreplica dd g s b {model} {sizes}", "hsense x 0 vsense 1", "rsense x 0 1",
             ".control", "set wr_singlescale", "set wr_vecnames", "op", f"print @n.xmreplica.n{model}[gm]",
-            "noise v(x) vgate dec 20 1e3 1e9", "setplot noise1", "let sid = onoise_spectrum * onoise_spectrum",
+            "noise v(x) vgate dec 20 1e3 1e9", "setplot previous", "let sid = onoise_spectrum * onoise_spectrum",
             f"wrdata {name}.txt sid", ".endc"]
     log = rig.run(name, "\n".join(body))
     gm = rig.printed(log, f"@n.xmreplica.n{model}[gm]")
@@ -82,6 +87,85 @@ def drain_noise(name, part, volts):
     corner = float(np.exp(np.interp(np.log(2 * white), np.log(density[[last + 1, last]]), np.log(frequency[[last + 1, last]]))))
     at_offset = float(np.exp(np.interp(np.log(OFFSET), np.log(frequency), np.log(density))))
     return {"white": white, "corner": corner, "gm": gm, "at_offset": at_offset}
+
+
+# TAIL NOISE OF THE BIAS BLOCK
+
+def _nets(line):
+    positional = [word for word in line.split() if "=" not in word]
+    return set(positional[1:-1])
+
+
+def bias_block(top):
+    """The bias cell and the instances that load its outputs other than the tail drain, and the nets to hold.
+
+    The held nets are the tail drain and every other net that the kept instances share with the blocks left out.
+    """
+    lines = [line for line in top.split("\n") if line.strip()]
+    cells = [[word for word in line.split() if "=" not in word][-1].lower() for line in lines]
+    found = [line for line, cell in zip(lines, cells) if cell == BIAS[0]]
+    if len(found) != 1:
+        raise rig.SimulationError(f"the top cell holds {len(found)} instances of {BIAS[0]}, the pn bench expects one")
+    ports = _nets(found[0])
+    if BIAS[1] not in ports:
+        raise rig.SimulationError(f"the {BIAS[0]} instance has no net {BIAS[1]}")
+
+    # loads of the bias outputs other than the tail drain
+    shared = ports - SUPPLIES - {BIAS[1]}
+    kept = [found[0], *[line for line in lines if line != found[0] and _nets(line) & shared]]
+    inside = set().union(*map(_nets, kept))
+    outside = set().union(*(_nets(line) for line in lines if line not in kept))
+    held = sorted((inside & outside) - SUPPLIES - {BIAS[1]})
+    return kept, [BIAS[1], *held]
+
+
+def feeds(block, held, sources):
+    """The bench's source lines that drive nets of the block, so that it is fed as in every bench.
+
+    Every net of the bias cell must then be held, fed or loaded, or the deck would not be the oscillator's bias.
+    """
+    nets = set().union(*map(_nets, block))
+    reach = nets | {f"{net}_drive" for net in nets}
+    kept = [line for line in sources.split("\n")
+            if len(line.split()) > 3 and not line.startswith(".") and set(line.split()[1:3]) <= reach]
+    ports = _nets(block[0]) - {rig.PORTS["vss"]}
+    fed = set().union(*(set(line.split()[1:3]) for line in kept))
+    sourced = set().union(*(set(line.split()[1:3]) for line in kept if line[0].lower() == "v"))
+    loaded = set().union(*map(_nets, block[1:]))
+    loose = sorted((ports - set(held) - fed - loaded) | ((ports & SUPPLIES) - sourced))
+    if loose:
+        raise rig.SimulationError(f"nothing in the bench's sources drives {', '.join(loose)} of {BIAS[0]}")
+    return kept
+
+
+def bias_noise(code, volts, block, held):
+    """Noise current of the tail drain at the offset, from .noise of the bias block at the oscillator's DC point.
+
+    The held nets sit on sources at their voltages in the oscillator, and the current of the tail drain's source is the
+    output. Unlike a lone tail replica, this keeps the noise that reaches the tail through its gate filter and its
+    cascode bias.
+    """
+    corner = rig.corner()
+    gate = TAIL[2][1]
+    fed = feeds(block, held, rig.sources(corner["vdd"], corner["ibias"], code, VCTRL))
+    missing = [net for net in [*held, gate] if net not in volts]
+    if missing:
+        raise rig.SimulationError(f"no operating-point voltage for {', '.join(missing)}")
+    holds = [f"vhold{number} {net} 0 {volts[net]:.6g}" for number, net in enumerate(held)]
+    holds[0] += " ac 1"
+    body = [*block, *fed, *holds, "hsense sense 0 vhold0 1", "rsense sense 0 1",
+            f".nodeset v({gate})={volts[gate]:.6g} v(xbias.casgate)={rig.CASCODE_GUESS}",
+            ".control", "op", f"print v({gate})",
+            f"noise v(sense) vhold0 lin 3 {0.9 * OFFSET:.6g} {1.1 * OFFSET:.6g}", "setplot previous",
+            "let tailnoise = onoise_spectrum[1] * onoise_spectrum[1]", "print tailnoise", ".endc"]
+    log = rig.run("pn_bias_noise", "\n".join(body))
+
+    # A false operating point of the rppd filter shows as a gate far from the oscillator's own.
+    settled = rig.printed(log, f"v({gate})")
+    if abs(settled - volts[gate]) > GATE_SETTLE:
+        raise measure.MeasureError(f"pn_bias_noise: the tail gate settled at {settled:.4g} V, "
+                                   f"the oscillator's at {volts[gate]:.4g} V")
+    return rig.printed(log, "tailnoise")
 
 
 def side_gm(volts):
@@ -158,7 +242,7 @@ def gate_noise(code):
     """
     corner = rig.corner()
     body = [rig.flat_top(), rig.sources(corner["vdd"], corner["ibias"], code, VCTRL, vctrl_ohms=1e-3), ".control",
-            "alter @vtune[acmag] = 1", f"noise v({rig.core_net('xtank.gbp')}, vctrl) vtune lin 3 0.9e6 1.1e6", "setplot noise1",
+            "alter @vtune[acmag] = 1", f"noise v({rig.core_net('xtank.gbp')}, vctrl) vtune lin 3 0.9e6 1.1e6", "setplot previous",
             "let svgate = onoise_spectrum[1] * onoise_spectrum[1]", "print svgate", ".endc"]
     return rig.printed(rig.run("pn_gate_noise", "\n".join(body)), "svgate")
 
@@ -167,13 +251,18 @@ def main():
     corner = rig.corner()
     temperature = corner["temp"] + 273.15
     sweep = Sweep("pn", probes=("i(l.xfilter.xlt.lt)", *[f"v({net})" for net in PAIR[2] if net != "0"]))
-    code = sweep.choose().code
+    code = sweep.code()
     centre = sweep.run(code, VCTRL)
     f0, q, rp = tank_impedance(code)
 
-    volts = operating_point(code, sorted({net for part in (PAIR, TAIL) for net in part[2] if net != "0"}))
+    block, held = bias_block(rig.flat_top())
+    volts = operating_point(code, sorted({net for part in (PAIR, TAIL) for net in part[2] if net != "0"} | set(held)))
     pair = drain_noise("pn_pair_noise", PAIR, volts)
     tail = drain_noise("pn_tail_noise", TAIL, volts)
+    tail_noise = bias_noise(code, volts, block, held)
+
+    # The replica's white level and gm set gamma_tail, because the noise factor wants the tail's channel noise near 2f0,
+    # where the gate filter has long removed the gate's share. The AM-to-PM term takes the whole block's noise.
     gamma_pair = leeson.gamma(pair["white"], pair["gm"], temperature)
     gamma_tail = leeson.gamma(tail["white"], tail["gm"], temperature)
     transfer = tail_transfer(code, centre["f_hz"])
@@ -194,7 +283,7 @@ def main():
     down = steady("pn_ibias_down", code, VCTRL, ibias=0.95 * corner["ibias"], probes=("i(l.xfilter.xlt.lt)",))
     tail_up, tail_down = (abs(column(run["data"], "i(l.xfilter.xlt.lt)")[run["window"]].mean()) for run in (up, down))
     dfdi = (up["f_hz"] - down["f_hz"]) / (tail_up - tail_down)
-    ampm = leeson.ampm_dbc(tail["at_offset"], dfdi, OFFSET)
+    ampm = leeson.ampm_dbc(tail_noise, dfdi, OFFSET)
 
     # BIAS RESISTOR TERM
     # Each gate of section B moves at most half the local Kvco, so this bounds the term from above.
@@ -206,7 +295,8 @@ def main():
     total = leeson.power_sum_dbc(terms["total_dbc"], ampm, bias)
     print("l_1mhz_dbc is a model estimate, the Leeson form with f3 from the impulse sensitivity power-summed with the "
           "AM-to-PM and gate-feed terms. l_device_corner_dbc is the Leeson form with the pair device's own flicker "
-          "corner as f3, a pessimistic bound on l_leeson_dbc.")
+          "corner as f3, a pessimistic bound on l_leeson_dbc. The AM-to-PM term takes the tail noise of the whole "
+          "bias block (tail_noise_pa), and tail_replica_noise_pa is that of a lone tail device at the same point.")
     rig.report({
         "l_1mhz_dbc": total,
         "l_leeson_dbc": terms["total_dbc"],
@@ -224,6 +314,8 @@ def main():
         "noise_factor": factor,
         "gamma_pair": gamma_pair,
         "gamma_tail": gamma_tail,
+        "tail_noise_pa": np.sqrt(tail_noise) * 1e12,
+        "tail_replica_noise_pa": np.sqrt(tail["at_offset"]) * 1e12,
         "h_2f0": transfer,
         "f1f_khz": pair["corner"] / 1e3,
         "isf_c0": sensitivity["c0"],

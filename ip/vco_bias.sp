@@ -11,7 +11,8 @@ XMcasleg pcas ibias vss vss sg13_lv_nmos w=7.5u l=0.3u ng=1 as=2.55p ad=2.55p ps
 XMcasp pcas pcas vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ long channel, as XMpdiode
 XMcaspo vcas pcas vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ same as XMcasp
 XMvb vcas vcas vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ narrow, so vcas sits near 0.2 V above the cascode's Vgs
-XCvb vcas vss cap_cmim w=70u l=70u $ 7.4 pF against the cascode's gate charge at enable
+XRcas vcas casgate vss rppd w=0.5u l=400u b=0 $ 200 kohm, corner near 110 kHz with XCvb, keeps the leg's noise off the cascode at 1 MHz
+XCvb casgate vss cap_cmim w=70u l=70u $ 7.4 pF, holds the cascode gate at enable
 
 * GATE FILTER
 XRfilter ibias gate vss rppd w=0.5u l=400u b=0 $ 200 kohm, corner near 7 kHz
@@ -31,12 +32,14 @@ XCfilter13 gate vss cap_cmim w=70u l=70u $ filter unit
 XCfilter14 gate vss cap_cmim w=70u l=70u $ filter unit
 
 * The tail's channel and overlaps take about 0.21 pC from the filter when en rises.
-* XCcomp gives back a similar charge from a buffered copy of en, so the gate dips by little.
+* XCcomp gives back a similar charge from a buffered copy of en, so the gate dips by little, and XCcascomp does
+* the same for the cascode.
 XCcomp enable gate cap_cmim w=12.9u l=12.9u $ 0.25 pF, sized on the enable transient
+XCcascomp enable casgate cap_cmim w=7.3u l=7.3u $ about 80 fF, returns the cascode's gate charge, which XRcas would restore only over microseconds
 
 * TAIL MIRROR
 * The cascode holds the tail's Vds at the reference's, so the current no longer follows the pair's common node.
-XMcas tail vcas tailmid vss sg13_lv_nmos w=510u l=0.2u ng=68 as=99.15p ad=96.9p ps=551.44u pd=535.84u $ x68 of XMrefcas, Vdsat near 0.1 V at 3.4 mA
+XMcas tail casgate tailmid vss sg13_lv_nmos w=510u l=0.2u ng=68 as=99.15p ad=96.9p ps=551.44u pd=535.84u $ x68 of XMrefcas, Vdsat near 0.1 V at 3.4 mA
 XMtail tailmid gate tailsource vss sg13_lv_nmos w=1020u l=0.3u ng=136 as=196.05p ad=193.8p ps=1087.28u pd=1071.68u $ x68, so the cold tank stays under the varactor's 1.65 V at 1.32 V
 XMswitch tailsource en vss vss sg13_lv_nmos w=204u l=0.13u ng=136 as=39.21p ad=38.76p ps=259.28u pd=255.68u $ 12 mV at 3.4 mA
 
