@@ -1,10 +1,13 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+GDS = build/layout/vco_core.gds
+
+.DELETE_ON_ERROR:
 
 .PHONY: typical test deps pytest signoff cases corners current-sweep
 
 # The whole oscillator at typical: frequency, tank and buffer amplitude, supply current
-typical: deps
+typical: deps $(GDS)
 	$(SIGNOFF) sim signoff/vco.toml osc --corner tt --samples 0
 
 test: deps pytest layout signoff
@@ -33,7 +36,7 @@ JOBS ?= 4
 
 # signoff sim exits 1 on a missed row, which a sweep over the whole range expects. sweeps/report.py judges
 # the figures, and a run that left none fails there.
-corners: deps
+corners: deps $(GDS)
 	$(PYTHON) sweeps/make_range.py
 	$(SIGNOFF) sim -j $(JOBS) sweeps/range.toml osc --corner $(RANGE) --samples 0 --out build/corners/osc || test $$? -eq 1
 	$(SIGNOFF) sim -j $(JOBS) sweeps/range.toml tune --corner $(RANGE) --samples 0 --out build/corners/tune || test $$? -eq 1
@@ -41,7 +44,7 @@ corners: deps
 	$(SIGNOFF) sim -j $(JOBS) sweeps/range.toml startup startup_half_mv startup_double_mv startup_half_step --corner ss_cold --samples 0 --out build/corners/startup || test $$? -eq 1
 	$(PYTHON) sweeps/report.py corners build/corners $(RANGE) $$(git rev-parse --short HEAD)
 
-current-sweep: deps
+current-sweep: deps $(GDS)
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(SIGNOFF) sim -j $(JOBS) signoff/vco.toml pn --corner tt,ss_hot --at ibias=35e-6,40e-6,45e-6,50e-6,55e-6 --out build/corners/current
 	$(PYTHON) sweeps/report.py current build/corners doc/amplitude_current.png
@@ -51,14 +54,20 @@ MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
 .PHONY: layout extract layout-png
+
+# Always drawn afresh, because a planted layout fault patches the script in a copy whose build folder may look newer
 layout:
+	rm -rf build/layout
+	$(MAKE) $(GDS)
+	$(MAKE) rules
+
+$(GDS): layout/vco_core.tcl layout/resistor_layers.py
 	rm -rf build/layout && mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/vco_core.tcl </dev/null > build/layout/magic.log 2>&1
 	test -s build/layout/vco_core.gds && test -s build/layout/vco_core.mag
-	$(PYTHON_EXE) layout/resistor_layers.py build/layout/vco_core.gds
-	$(MAKE) rules
+	$(PYTHON_EXE) layout/resistor_layers.py $@
 
-extract:
+extract: $(GDS)
 	$(SIGNOFF) extract signoff/core.toml vco_core
 
 layout-png:
@@ -68,3 +77,11 @@ layout-png:
 .PHONY: rules
 rules:
 	$(PYTHON_EXE) layout/kit_rules.py build/layout/vco_core.gds
+
+# BEHAVIOURAL MODEL
+.PHONY: model
+
+# The model bench at the CI corners, whose fitted parameters are then kept in tests/cases
+model: deps $(GDS)
+	$(SIGNOFF) sim -j $(JOBS) signoff/vco.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/model
+	$(PYTHON) tests/cases/make_model_cases.py build/model $$(git describe --always --dirty) tt ss_cold ss_hot ff_hot

@@ -17,7 +17,8 @@ def same_field(written, committed):
 # Compare number by number, since the last digit of a sine can move between numpy builds.
 def test_committed_cases_match_generator(tmp_path):
     names = make_cases.write_cases(tmp_path)
-    committed = sorted(path.name for path in CASES.glob("*.txt"))
+    # model_<corner>.txt come from make_model_cases.py and are checked in test_tuning.py
+    committed = sorted(path.name for path in CASES.glob("*.txt") if not path.name.startswith("model_"))
     assert names == committed
 
     for name in names:
