@@ -88,7 +88,7 @@ On the bias cell of commit 08e181f it gives 29 to 33 % (``signoff sim signoff/vc
 
 The tail is now cascoded.
 XMcas (510 um / 0.2 um since commit 65eabe3, 600 um before) sits between the tail drain and XMtail, and the reference has the matching XMrefcas, so XMtail and XMref see the same Vds.
-The cascode gate is set by an always-on leg with its own MIM, so it holds while en is low.
+The cascode gate is set by an always-on leg with its own MIM, so it holds while en is low, and from commit 66151e5 it lies behind 200 kohm for noise.
 In the CI run of commit dfc1dfe the mirror bench gives 2.60 % at tt, 2.16 % at ss_cold, 2.83 % at ss_hot and 2.72 % at ff_hot against the own row tail_drain_spread of 5 %.
 
 Phase-noise estimate
@@ -97,7 +97,7 @@ The first pn bench took f3 as the pair device's own flicker corner from .noise, 
 The bench now takes f3 = f1/f·(c0/crms)², where c0/crms is the ratio of the effective impulse-sensitivity function, worked out from the same transient as the tank waveform times the pair's gm over a period.
 The gm comes from a replica of one pair side driven by the node voltages of each time point, because device probes fail on the renumbered extracted core.
 The row's figure is the power sum of that Leeson term, the AM-to-PM term of the tail noise and the gate-feed term, and the device-corner form is printed beside it as a pessimistic bound.
-The CI run of commit dfc1dfe gives these terms.
+The CI run of commit f98b2dc gives these terms, with the AM-to-PM term from the whole bias block.
 
 .. list-table::
    :header-rows: 1
@@ -110,36 +110,36 @@ The CI run of commit dfc1dfe gives these terms.
      - Device-corner bound
      - f3 (kHz)
    * - tt
-     - -121.7
-     - -126.2
-     - -127.2
-     - -126.1
-     - -116.6
-     - 0.06
+     - -121.4
+     - -124.9
+     - -128.9
+     - -125.5
+     - -115.7
+     - 0.18
    * - ss_cold
-     - -121.0
-     - -130.4
-     - -122.1
-     - -131.3
-     - -120.6
-     - 5.3
+     - -122.2
+     - -128.8
+     - -124.2
+     - -130.6
+     - -119.4
+     - 3.8
    * - ss_hot
-     - -120.3
-     - -122.1
-     - -132.1
-     - -125.8
-     - -112.9
-     - 0.24
+     - -119.4
+     - -120.7
+     - -145.8
+     - -125.4
+     - -111.9
+     - 0.31
    * - ff_hot
-     - -120.6
-     - -123.7
-     - -128.6
-     - -125.2
-     - -114.3
-     - 0.26
+     - -119.8
+     - -122.3
+     - -129.6
+     - -124.5
+     - -113.3
+     - 0.06
 
-The pair device's own flicker corner is 7.4 to 8.7 MHz, but the impulse-sensitivity ratio (c0/crms)² of 7.9·10⁻⁶ to 6.1·10⁻⁴ puts f3 far under 1 MHz, so the Leeson term is close to its thermal form.
-At ss_cold the AM-to-PM term dominates, and at the other corners the three terms lie within about 5 dB of each other.
+The pair device's own flicker corner is 6.5 to 7.7 MHz, but the impulse-sensitivity ratio (c0/crms)² of 9.4·10⁻⁶ to 4.9·10⁻⁴ puts f3 far under 1 MHz, so the Leeson term is close to its thermal form.
+The Leeson term leads at tt, ss_hot and ff_hot and the AM-to-PM term at ss_cold, and at the first three the gate-feed term lies 0.6 to 4.7 dB under the Leeson term.
 
 Buffer sinks short of headroom at slow-fast, hot, low supply
 ------------------------------------------------------------
@@ -317,3 +317,58 @@ Gate filter resistor noise
 --------------------------
 With 100 kohm and 51.5 pF the filter resistor gave 66 pA/sqrt(Hz) of tail noise at 1 MHz (exploratory).
 That noise falls as 1/(C sqrt(R)) above the corner, so 200 kohm with 103 pF brought it to 24 pA/sqrt(Hz), under the tail device's own flicker noise.
+The .noise of the whole bias block later showed that the cascode's bias leg was the larger source (see the note on the tail noise of the whole bias block).
+
+A false operating point under mismatch
+--------------------------------------
+``signoff sim signoff/vco.toml osc --corner tt --samples 20 --seed 7`` on commit ed204af never finished sample 13.
+A copy of that osc deck with its record cut to 8 ps, run the same way, printed the tail's gate at -4.27e12 V and ibias at -3.38 V in its initial solution (``.option seed=70013``) and then crawled with the rppd model's vmax warnings, while the other 19 samples started at 0.376 to 0.382 V.
+The gate filter's node carries no DC current, and the kit's poly resistor model admits a solution at any voltage there, with no gmin stepping reported.
+The cascode's gate filter and section B's gate feeds are nets of the same kind.
+
+Every bench now sets a ``.nodeset`` on ibias and the tail's gate (0.4 V), the cascode's gate (0.75 V) and section B's gates (0.8 V), and the same 8 ps copy with these nodesets started sample 13 at 0.378 V.
+Every command-bench run reads ngspice's initial solution as it is printed, or an op printed in full ahead of any other analysis, and stops the run when a node lies more than 1 V outside 0 V to vdd, naming the node.
+The plain decks run an op first and check a named list of nets (every net of the bias block, the buffer and the top cell, and the core's resistor-fed nets) in the same way.
+The initial solution of sample 13 is kept as a test case, and a run of a resistor on a 5 V source stops at its start point in pytest.
+
+Records longer than their figures
+---------------------------------
+CI took 26.6 minutes and 162 core-minutes of user time on commit ed204af, before the model bench existed.
+The osc bench ran 200 ns from the disabled point, while its tank is within 0.1 % of its final amplitude 20 ns after a 10 mV kick from the enabled point (exploratory runs at tt and ss_hot), and the command benches ran 40 ns where 25 ns is enough.
+The startup bench took its final amplitude from a 100 ns run and recorded 200 ns after enable for a t90 near 10 ns.
+
+The osc bench now runs 30 ns from the enabled operating point, and its Python step fails a run whose amplitude moves by more than 0.3 % between the halves of the measured window.
+Every other oscillator run lasts 25 ns and is run again over 100 ns if its amplitude still moves.
+The startup bench records 45 ns after enable, which holds t90 and two 10 ns windows of the tail check, and runs again over 110 ns if the tank has not reached 90 % by then.
+The tail current recovers from its dip at enable monotonically, so the lowest window is the first one, which the shorter record keeps.
+The startup and pn benches take the band code without the run at 1.0 V that only the tune and model benches need.
+``signoff sim signoff/vco.toml osc --corner tt`` took 215 s of user time on commit ed204af and 30 s after the change, and the startup bench at ss_cold 510 s and 161 s.
+
+Starting from the enabled point moved the osc figures at tt from 2.4502 GHz and 0.667 V to 2.4500 GHz and 0.680 V (CI run of commit f98b2dc), because 200 ns after enable the tail had not yet recovered its dip.
+The CI run of commit f98b2dc, with the model bench and a second circuit fault, took 15.8 minutes and 95 core-minutes of user time.
+
+The README's first command failed on a fresh clone
+--------------------------------------------------
+``python3 -m pip install scipy pytest`` then ``make typical`` on a fresh clone of commit ed204af stopped with "there is no file build/layout/vco_core.gds", because the simulation targets used the drawn core without depending on ``make layout``.
+The GDS is now a file target of the Makefile, rebuilt when its script changes, and typical, corners, current-sweep, extract and model depend on it.
+``make layout`` still draws afresh each time, because a planted layout fault patches the script in a copy.
+The same two commands on a fresh clone of commit f98b2dc with an empty HOME drew the core and printed 2.45003 GHz, 0.680 V and 4.616 mA.
+
+Tail noise of the whole bias block
+----------------------------------
+The AM-to-PM term took the tail's noise at 1 MHz from a lone tail replica with its gate on an ideal source, which left out everything that reaches the tail through its gate and its cascode.
+The pn bench now runs .noise on the whole bias block at the oscillator's operating point, fed as in every bench, with the buffer on nbias and the tail drain held by a source whose current is the output.
+In exploratory runs of that bench on the earlier bias block the tail noise at ss_cold was 95 pA/√Hz against the replica's 49 pA/√Hz, so the AM-to-PM term rose from -123.0 to -117.3 dBc/Hz and the row's figure from -121.4 to -116.8 dBc/Hz, under the stretch row's -118.
+A .noise of the same deck by device gave 65 pA/√Hz from XMvb, 36 from XMcasleg, 24 and 20 from the PMOS mirror of the cascode leg, against 36 from the tail itself, 26 from the reference diode and 15 from the gate filter's resistor (exploratory, ss_cold).
+So the leg that sets the cascode's gate, with its small diode, led the noise and reached the tail through the tail's output conductance.
+
+The cascode's gate is now fed through 200 kohm of rppd (XRcas) into the 7.4 pF that already held it, a corner near 110 kHz.
+That alone raised the tail shortfall after enable at ss_cold from 2.97 % to 4.15 % in the startup bench, because the cascode's gate now recovers its dip at enable over microseconds.
+XCcascomp, about 80 fF from the buffered copy of en, returns that charge, sized in a scratch deck of the bias block with its drain at 0.6 V so that the cascode gate 20 to 30 ns after enable lies within 0.2 mV of its settled voltage at ss_cold, tt and ff_hot (exploratory).
+In the CI run of commit f98b2dc the tail noise is 43.6 to 55.2 pA/√Hz over the corners, the row's figure -119.4 to -122.2 dBc/Hz and the tail shortfall 3.3 % at most (ss_cold).
+
+The planted fault of the phase-noise row
+----------------------------------------
+A gate filter resistor two decades short (4 um for 400 um, about 2.2 kohm) left the row at -112.16 dBc/Hz at ss_cold in an exploratory copy of the tree, just inside the limit, so it can't serve as the fault.
+The planted fault puts the tail's gate on ibias, the gate net of the reference line it copies, which takes the gate filter out of the tail's noise path.
+CI's fault check of commit f98b2dc caught it at ss_cold with -107.4 dBc/Hz.

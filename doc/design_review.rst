@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any circuit work, and a second reading of the plan and the specification found three more cases later (R and S).
 The landed first cut was then run at corners outside CI and its drawn-core plan was read again (H), and the work on the corners and the drawn core found more (C).
+The landed drawn core was then run and read again (D).
 Each finding below holds its failing case, its severity, what we changed, and the run or test that now covers it.
-Runs named "CI" are the ``signoff run`` of ``signoff/vco.toml`` and ``signoff/core.toml`` inside ``.ci/run`` on a clean clone of commit dfc1dfe (28.3 minutes), and for rows K2 and S1 to S7 those of commit 8f6bc94 (22.7 minutes), the first with the own row device_stress.
+Runs named "CI" are the ``signoff run`` of ``signoff/vco.toml`` and ``signoff/core.toml`` inside ``.ci/run`` on a clean clone of commit dfc1dfe (28.3 minutes), and for rows K2 and S1 to S7 those of commit 8f6bc94 (22.7 minutes), the first with the own row device_stress, and for rows D1 to D9 those of commit f98b2dc (15.8 minutes).
 No limit was eased for any of them.
 
 .. list-table::
@@ -255,3 +256,65 @@ The rows below are its findings.
      - Comment mended.
      - No test.
 
+
+Review of the drawn core and the closed corners
+-----------------------------------------------
+
+The landed tree at commit ed204af was run on a clean clone, at further corners inside the specification's ranges, and read as netlists, extracted netlist and waveforms.
+Rows D1, D4, D5 and D8 are mended here, and their covering runs are the CI run of commit f98b2dc (15.8 minutes) and the runs named in the rows.
+Rows D2, D3, D6, D7 and D9 concern the documents and the figures of the drawn core, and are still open for the datasheet's work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - CI took 26.6 of its 30 minutes on 8 cores and 162 core-minutes of user time before the model bench existed, while a 2-core machine must finish within 120 minutes. The 14 osc runs recorded 200 ns each where the tank settles in 20 ns, and the startup bench recorded 200 ns for a t90 near 10 ns.
+     - serious
+     - osc runs 30 ns from the enabled point and fails a run that has not settled; the other oscillator runs last 25 ns with a longer rerun when the amplitude still moves; the startup record is 45 ns with a rerun over 110 ns; benches that need only the code skip the run at 1.0 V. No row, corner or sample was dropped. The new fault is on the phase-noise row, whose bench is cheaper than the model bench.
+     - CI run of commit f98b2dc: 15.8 minutes and 95 core-minutes of user time with the model bench and the new fault.
+   * - D2
+     - The drawn core's wire resistance, mirror XOR and extracted capacitance come from counts that no committed run makes.
+     - moderate
+     - Open, with the datasheet.
+     - None yet.
+   * - D3
+     - This review uses S1 to S3 and S1 to S7 for two different tables.
+     - minor
+     - Open, with the datasheet.
+     - None yet.
+   * - D4
+     - osc at tt over 20 mismatch samples with seed 7: sample 13 starts from a false operating point (the tail's gate at -4.27e12 V, ibias at -3.38 V) and runs into signoff's time-out, so both mismatch rows go unmeasured. The gate filter's node carries no DC current, and the rppd model admits a solution at any voltage there.
+     - serious
+     - A ``.nodeset`` on every resistor-fed net with no DC current in every bench, and a check of every run's start point that stops the run within seconds and names a node lying more than 1 V outside the supply range (design note "A false operating point under mismatch").
+     - ``tests/test_start_point.py`` on the initial solution of sample 13 and on a run that starts a node at 5 V; the osc deck cut to 8 ps with the nodesets started sample 13 at 0.378 V; mismatch rows in CI.
+   * - D5
+     - On a fresh clone the README's set-up, ``pip install scipy pytest`` then ``make typical``, stopped with "there is no file build/layout/vco_core.gds".
+     - serious
+     - The GDS is a file target, rebuilt when its script changes, and typical, corners, current-sweep, extract and model depend on it.
+     - ``make typical`` on a fresh clone of commit f98b2dc with an empty HOME (2.45003 GHz, 0.680 V, 4.616 mA).
+   * - D6
+     - A design note says the band may sit two codes higher, from a run with the extracted fingers merged back with pre_layout=0, while the extracted fingers agree with the kit's schematic form.
+     - moderate
+     - Open, with the datasheet.
+     - None yet.
+   * - D7
+     - The filter bench runs band code 3 at every corner, while the rows hold at the chosen code.
+     - minor
+     - Open, with the datasheet.
+     - None yet.
+   * - D8
+     - The AM-to-PM term took the tail's noise from a replica with an ideal gate source, so the gate filter resistor's noise was missing. The whole bias block then showed far more: 95 pA/√Hz at ss_cold against the replica's 49, mostly from the leg that biases the cascode, and the row's figure fell to -116.8 dBc/Hz, under the stretch row.
+     - moderate
+     - The tail's noise from a .noise run of the whole bias block. The cascode's gate behind 200 kohm into its 7.4 pF, with 80 fF of charge return from the buffered en (design note "Tail noise of the whole bias block").
+     - pn bench in CI of commit f98b2dc: tail noise 43.6 to 55.2 pA/√Hz, row figure -119.4 dBc/Hz at worst, tail shortfall 3.3 % at most.
+   * - D9
+     - Design notes quote band starts, guards and margins that the cited corner record does not hold.
+     - minor
+     - Open, with the datasheet. The phase-noise note's table and its sentence on the terms were rewritten from the CI run of commit f98b2dc.
+     - None yet.

@@ -19,12 +19,15 @@ The core (the pair, both varactor sections, the fixed MIM and the band bank) is 
                    │                            │
   vco_tailfilter:  tail ── 9.1 pF bypass ── vss │
                    │                            │
-  vco_bias: cascode ── tail x68 ── en switch ── RC gate filter ── diode ── ibias 50 uA
+  vco_bias: cascode (RC on its gate) ── tail x68 ── en switch ── RC gate filter ── diode ── ibias 50 uA
 ```
+
+The behavioural model in `model/vco.va` is fitted to the transistor runs at each corner and stands in for the oscillator in logic benches.
 
 ## Results
 
-Every figure below is from the `signoff run` of `signoff/vco.toml` inside `.ci/run` on a clean clone of commit 8f6bc94 (CI took 22.7 minutes), whose table is left in `build/signoff/vco/spec/table.md`.
+Every figure below is from the `signoff run` of `signoff/vco.toml` inside `.ci/run` on a clean clone of commit f98b2dc with an empty HOME, whose table is left in `build/signoff/vco/spec/table.md`.
+That CI run took 15.8 minutes on 8 cores and 95 core-minutes of user time (`/usr/bin/time` around `.ci/run`), against 26.6 minutes and 162 core-minutes for commit ed204af in the review of the drawn core.
 vco_core is simulated from its extracted layout in every bench, while vco_bias, vco_tailfilter and vco_buffer are still schematics with estimated wire loads, so signoff labels each row "met on the schematic".
 Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, slow passives, ibias 45 uA), ss_hot (1.08 V, 85 C, slow passives, ibias 45 uA) and ff_hot (1.32 V, 85 C, fast passives, ibias 55 uA).
 Every transistor row is met at all four corners, and the worst value over the corners that the row names is given.
@@ -33,21 +36,25 @@ Every transistor row is met at all four corners, and the worst value over the co
 |---|---|---|---|---|
 | frequency, nominal code 3, 0.6 V, typical | 2.400 to 2.4835 GHz | 2.4502 GHz | tt | osc |
 | frequency, nominal code 3, every corner | 2.25 to 2.65 GHz | 2.3994 GHz | ss_hot | osc |
-| frequency over mismatch, 10 samples | 2.400 to 2.4835 GHz | 2.4514 GHz | tt | osc |
-| tank amplitude over mismatch, 10 samples | at least 0.4 V | 0.641 V | tt | osc |
+| frequency over mismatch, 10 samples | 2.400 to 2.4835 GHz | 2.4515 GHz | tt | osc |
+| tank amplitude over mismatch, 10 samples | at least 0.4 V | 0.652 V | tt | osc |
 | band low edge, Vctrl 0.2 V, chosen code | at most 2.400 GHz | 2.3878 GHz | ff_hot (code 5) | tune |
-| band high edge, Vctrl 1.0 V, chosen code | at least 2.4835 GHz | 2.4971 GHz | ss_cold (code 2) | tune |
+| band high edge, Vctrl 1.0 V, chosen code | at least 2.4835 GHz | 2.4969 GHz | ss_cold (code 2) | tune |
 | Kvco, 0.1 V steps | at most 300 MHz/V | 262.5 MHz/V | ss_hot | tune |
 | tank amplitude over 0.2 to 1.0 V | at least 0.4 V | 0.467 V | ss_hot | tune |
 | buffer output into 30 fF per side | at least 0.2 V | 0.340 V | ss_hot | tune |
-| start-up to 90 %, from 1 mV | at most 100 ns (stretch 50 ns) | 9.33 ns | ss_cold | startup |
+| start-up to 90 %, from 1 mV | at most 100 ns (stretch 50 ns) | 9.31 ns | ss_cold | startup |
 | tail filter attenuation at 2f0 | at least 12 dB | 25.2 dB | ff_hot | filter |
 | phase noise at 1 MHz, Leeson estimate (model) | at most -112 dBc/Hz (stretch -118) | -119.4 dBc/Hz | ss_hot | pn |
-| power, bias and buffer included | at most 7.5 mW | 5.53 mW | tt | startup |
+| power, bias and buffer included | at most 7.5 mW | 5.55 mW | tt | startup |
+| Verilog-A model against transistors at 0.6 V (model) | at most 1 % | 0.162 % | ss_cold | model |
 
-The own rows hold as well: band guard at least 12.2 MHz (limit 5), device stress at most 1.41 V (limit 1.65, at ff_hot), loop gain at least 2.23 (limit 2, at ss_hot), tail shortfall after enable at most 3.0 % (limit 5), tail headroom at least 94.3 mV (limit 80), tail drain spread at most 2.83 % (limit 5) and sink headroom at least 109.6 mV (limit 50).
+The own rows hold as well: band guard at least 12.2 MHz (limit 5), device stress at most 1.41 V (limit 1.65, at ff_hot), loop gain at least 2.23 (limit 2, at ss_hot), tail shortfall after enable at most 3.3 % (limit 5, at ss_cold), tail headroom at least 95.8 mV (limit 80), tail drain spread at most 2.83 % (limit 5) and sink headroom at least 109.8 mV (limit 50).
 Both stretch rows are met.
 The phase-noise figure is the power sum of the Leeson term with f3 from the impulse sensitivity, the AM-to-PM term and the gate-feed term, and the pn bench prints each term and the pessimistic device-corner bound (-111.9 dBc/Hz at ss_hot).
+The AM-to-PM term takes the tail's noise from a .noise run of the whole bias block, 43.6 to 55.2 pA/√Hz at 1 MHz over the corners.
+The model row compares the model's frequency at 0.6 V, a point left out of its fit, with the transistors', and is met at every corner (0.028 to 0.162 %).
+Three planted faults are caught in the same run: the bypass entered in the wrong unit (tail filter row), the tail's gate put on the reference diode, which takes the gate filter out of the tail's noise path (phase-noise row, -107.4 dBc/Hz at ss_cold), and a pair gate on the wrong side of the drawn core (LVS of `signoff/core.toml`).
 
 `signoff run signoff/core.toml` in the same run ended SIGNOFF PASS on the drawn core: zero DRC errors, an LVS match, the planted layout fault caught, and f0 at code 3 from 2.3994 GHz (ss_hot) to 2.4817 GHz (ff_hot).
 The layout moved code 4 at tt down by 79 MHz, from 2.5181 GHz on the schematic to 2.4392 GHz extracted, so the fixed MIM was first trimmed from 20.85 um to 19.7 um square.
@@ -56,7 +63,25 @@ doc/core_layout.rst describes the drawing and its wire resistance.
 
 Outside CI, `make corners` (doc/corners.rst, commit 65eabe3) finds every row met over the whole range, with a band guard of at least 5.04 MHz, at least 13.5 MHz over 2.4835 GHz at 1.0 V, Kvco at most 277.0 MHz/V and device stress at most 1.596 V against 1.65 V.
 Stress was over 1.65 V at 1.32 V and -40 C until that commit, which put the bank pull-ups on vbias and the tail at 68 times ibias (design notes, device stress).
-The Verilog-A model and the band-select logic are not built, so their rows stand open in `signoff/pending`, beside the bank-unit cut budget of the drawn core (11.2 % against 10 % at ss_hot with high-corner cuts).
+The band-select logic and `make datasheet` are not built, so their rows stand open in `signoff/pending`, beside the bank-unit cut budget of the drawn core (11.2 % against 10 % at ss_hot with high-corner cuts).
+
+## Behavioural model
+
+`model/vco.va` (OpenVAF) integrates the phase on an internal node with `ddt` and has no events.
+Its frequency is 1 / (2π·sqrt(L·C)), with L the tank's 2 nH and C the sum of a fixed part, the band code times one bank step, and a cubic in Vctrl.
+The phase node has no operating point, so every transient of the model starts with `uic`, and the model bench checks that vctrl and the band pins start at their sources.
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | logic levels of the band pins and of div |
+| vctrl | input | tuning voltage |
+| b2, b1, b0 | input | band code, read against vdd/2 through a smooth threshold |
+| tankp, tankn | output | the tank voltage, `amplitude` peak differential about vdd |
+| div | output | the LO divided by `ratio` (16 unless set), a smooth square wave from vss to vdd |
+
+The model bench fits it at each corner from its own transistor runs: the band search, the chosen code at 0.2, 0.4, 0.8 and 1.0 V, and the next code down at 0.2 and 1.0 V for the bank step, eight runs in all.
+The run at 0.6 V is kept out of the fit and serves as the reference for the model row.
+`make model` fits and compiles the model at the four CI corners and writes the parameters into `tests/cases/model_<corner>.txt` through `tests/cases/make_model_cases.py`; those of commit 6293e5f are committed.
 
 ## Getting started
 
@@ -65,7 +90,7 @@ python3 -m pip install scipy pytest
 make typical
 ```
 
-`make typical` runs the whole oscillator at typical and prints its frequency, tank and buffer amplitude and supply current.
+`make typical` draws the core when `build/layout/vco_core.gds` is missing or older than its script, then runs the whole oscillator at typical and prints its frequency, tank and buffer amplitude and supply current.
 `make test` is what CI runs: pytest, `make layout`, then `signoff run` of `signoff/vco.toml` and of `signoff/core.toml`.
 
 The project needs ngspice 45, Magic, KLayout's Python module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool.
@@ -79,6 +104,7 @@ Only the last line of `signoff run`, SIGNOFF PASS, is signed off; SIGNOFF OPEN m
 | `make layout-png` | redraws `doc/vco_core_layout.png` from the GDS |
 | `make corners` | osc and tune over the whole range (40 corners), osc over 50 mismatch samples, the three start-up checks, then writes `doc/corners.rst` |
 | `make current-sweep` | pn at tt and ss_hot with ibias from 35 to 55 uA, then writes `doc/amplitude_current.png` |
+| `make model` | the model bench at the four CI corners, then the fitted parameters into `tests/cases` |
 | `make cases` | writes the pytest inputs in `tests/cases` |
 
 `JOBS` sets how many runs a sweep starts at once (4 unless given).
@@ -112,7 +138,8 @@ The search is `brisktank.band.choose_code`, run bit by bit, and every command be
 | ip/ | one block a file: vco_bias, vco_pair, vco_tank, vco_tailfilter, vco_buffer, vco_core, vco and the inductor models |
 | layout/ | `vco_core.tcl` (the drawn core), the resistor-layer fix-up, the own rule script and the PNG plot |
 | benches/ | the plain ngspice decks osc, filter and mirror |
-| brisktank/ | measurement code and the command benches tune, startup and pn |
+| brisktank/ | measurement code, the model fit and the command benches tune, startup, pn and model |
+| model/ | `vco.va`, the behavioural model |
 | signoff/ | `vco.toml` (the oscillator on the extracted core), `core.toml` (the drawn core), the locked limits and the open items |
 | sweeps/ | the whole-range corner list (`range.toml`, written by `make_range.py`) and the report that writes `doc/corners.rst` and the current plot |
 | tests/ | pytest, the inputs it uses in tests/cases (written by `make_cases.py` and `make_layout_cases.py`) and the planted faults |
