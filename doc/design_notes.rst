@@ -6,6 +6,7 @@ A figure that names a signoff command or CI run can be made again from the commi
 Signoff figures from commit 7363556 on are on vco_core extracted from its layout, with the other blocks as schematics, and earlier ones are on schematics alone; the phase-noise figures are model estimates from those runs.
 Figures marked exploratory come from hand runs of scratch decks that are not committed (most of them the whole oscillator at typical, band code 4, Vctrl 0.6 V, with a simple stand-in for the bias and buffer), and no committed run makes them.
 The nominal band code was 4 until commit 9847ff3 and is 3 from there on.
+doc/corners.rst now holds the corner record of commit 045e59e, in which every row holds over the whole range with a least band guard of 5.08 MHz, a least sink headroom of 71.5 mV and a device stress of at most 1.597 V; the records cited below by an earlier commit are that file at that commit.
 
 Pair too weak at slow, hot, low supply
 --------------------------------------

@@ -61,7 +61,7 @@ The layout moved code 4 at tt down by 79 MHz, from 2.5181 GHz on the schematic t
 The bank units were then made larger (9 x 9.9 um with an 18 um switch) so that slow MOS with fast passives finds a code, and with a 19.8 um fixed MIM the search picks code 3 at typical.
 doc/core_layout.rst describes the drawing and its wire resistance.
 
-Outside CI, `make corners` (doc/corners.rst, commit 65eabe3) finds every row met over the whole range, with a band guard of at least 5.04 MHz, at least 13.5 MHz over 2.4835 GHz at 1.0 V, Kvco at most 277.0 MHz/V and device stress at most 1.596 V against 1.65 V.
+Outside CI, `make corners` (doc/corners.rst, commit 045e59e, whose circuits are those of f98b2dc) finds every row met over the whole range, with a band guard of at least 5.08 MHz, at least 13.4 MHz over 2.4835 GHz at 1.0 V, Kvco at most 277.0 MHz/V and device stress at most 1.597 V against 1.65 V.
 Stress was over 1.65 V at 1.32 V and -40 C until that commit, which put the bank pull-ups on vbias and the tail at 68 times ibias (design notes, device stress).
 The band-select logic and `make datasheet` are not built, so their rows stand open in `signoff/pending`, beside the bank-unit cut budget of the drawn core (11.2 % against 10 % at ss_hot with high-corner cuts).
 
@@ -108,7 +108,7 @@ Only the last line of `signoff run`, SIGNOFF PASS, is signed off; SIGNOFF OPEN m
 | `make cases` | writes the pytest inputs in `tests/cases` |
 
 `JOBS` sets how many runs a sweep starts at once (4 unless given).
-The corner record in doc/corners.rst is from `make corners JOBS=8` on commit 65eabe3, run through in one go in about 94 minutes here (about 20 for osc, 42 for tune, 22 for mismatch and 10 for start-up).
+The corner record in doc/corners.rst is from `make corners JOBS=8` on commit 045e59e, run through in one go in 38 minutes and 281 core-minutes here; the record of commit 65eabe3, before the records were shortened, took about 94 minutes.
 The record before it, of commit 719b278, was made in about two and a half hours with fewer jobs, and its steps after osc were run by hand, because signoff sim exits 1 when a row misses and the target then stopped; commit 719b278 lets the sweep go on past missed rows.
 
 ## Ports
