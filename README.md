@@ -28,6 +28,7 @@ The behavioural model in `model/vco.va` is fitted to the transistor runs at each
 
 Every figure below is from the `signoff run` of `signoff/vco.toml` inside `.ci/run` on a clean clone of commit f98b2dc with an empty HOME, whose table is left in `build/signoff/vco/spec/table.md`.
 That CI run took 15.8 minutes on 8 cores and 95 core-minutes of user time (`/usr/bin/time` around `.ci/run`), against 26.6 minutes and 162 core-minutes for commit ed204af in the review of the drawn core.
+A second clean-clone run on commit 05c902e, whose changes since are to documents and to the tools that `.ci/run` checks for, gave the same table in 12.6 minutes and 76 core-minutes.
 vco_core is simulated from its extracted layout in every bench, while vco_bias, vco_tailfilter and vco_buffer are still schematics with estimated wire loads, so signoff labels each row "met on the schematic".
 Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, slow passives, ibias 45 uA), ss_hot (1.08 V, 85 C, slow passives, ibias 45 uA) and ff_hot (1.32 V, 85 C, fast passives, ibias 55 uA).
 Every transistor row is met at all four corners, and the worst value over the corners that the row names is given.
