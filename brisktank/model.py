@@ -11,10 +11,11 @@ SOURCE = rig.ROOT / "model" / "vco.va"
 HOLD_OUT = tuning.HOLD_OUT
 
 # TRANSISTOR RUNS
-# The band search leaves the chosen code at 0.2 and 1.0 V and the code under it at 0.2 V. We add the chosen code
-# at 0.4 and 0.8 V for the cubic and the code under it at 1.0 V, so the bank step is seen at both ends. Points
-# spaced evenly around 0.6 V keep the hold-out fair, and eight runs a corner fit CI's time. With them the model
-# missed 0.6 V by at most 0.17 % over the CI corners in make model.
+# The band search leaves the chosen code at 0.2 and 1.0 V. We add the chosen code at 0.4 and 0.8 V for the cubic,
+# and the next code down (up from code 0) at 0.2 and 1.0 V, so the bank step is seen at both ends; runs the search
+# already made are not repeated. Points spaced evenly around 0.6 V keep the hold-out fair, and eight runs a corner
+# fit CI's time. With them the model missed 0.6 V by at most 0.162 % over the CI corners in make model on commit
+# 6293e5f.
 VCTRL = (0.2, 0.4, 0.8, 1.0)
 STEP_VCTRL = (0.2, 1.0)
 
