@@ -60,6 +60,7 @@ layout:
 	rm -rf build/layout
 	$(MAKE) $(GDS)
 	$(MAKE) rules
+	$(PYTHON_EXE) layout/core_figures.py $(GDS) --out build/layout/core_figures.txt
 
 $(GDS): layout/vco_core.tcl layout/resistor_layers.py
 	rm -rf build/layout && mkdir -p build/layout
@@ -69,6 +70,7 @@ $(GDS): layout/vco_core.tcl layout/resistor_layers.py
 
 extract: $(GDS)
 	$(SIGNOFF) extract signoff/core.toml vco_core
+	$(PYTHON) layout/extracted_caps.py build/extracted/vco_core.spice
 
 layout-png:
 	klayout -zz -r layout/plot.py -rd gds=build/layout/vco_core.gds -rd png=doc/vco_core_layout.png
@@ -77,6 +79,14 @@ layout-png:
 .PHONY: rules
 rules:
 	$(PYTHON_EXE) layout/kit_rules.py build/layout/vco_core.gds
+
+# Gate capacitance of one pair half in four forms (design notes, layout moved the band)
+.PHONY: pair-cgg
+pair-cgg:
+	rm -rf build/pair_cgg && mkdir -p build/pair_cgg
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/pair_cgg/
+	cd build/pair_cgg && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/pair_cgg.sp > pair_cgg.log 2>&1
+	grep -E '^[a-z]+_ff = ' build/pair_cgg/pair_cgg.log
 
 # BEHAVIOURAL MODEL
 .PHONY: model

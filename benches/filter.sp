@@ -2,7 +2,7 @@
 .param ibias=50u
 
 * SOURCES
-* Both copies share the supply and the control pins. Band code 3, Vctrl 0.6 V.
+* Both copies share the supply and the control pins, at Vctrl 0.6 V. The band code is set in the loop below.
 vsupply vdd 0 {vdd}
 ven en_drive 0 {vdd}
 ren en_drive en 1k
@@ -53,21 +53,41 @@ rinject_r common_r 0 1meg
 .csparam vdd={vdd}
 
 * The pair's sources load common alike in both copies, so the ratio of the common-node voltages is the ratio of the currents into them.
+* Every band code is run, because the row holds at the code that the band search chooses, which moves with the corner.
 .control
-* START POINT
-* A false operating point is named here rather than measured.
-op
-foreach node ibias_f tankp_f tankn_f common_f nbias_f outp_f outn_f xbias_f.refmid xbias_f.refsource xbias_f.vcas xbias_f.casgate xbias_f.pcas xbias_f.gate xbias_f.enable xbias_f.disable xbias_f.tailmid xbias_f.tailsource xbias_f.pgate xbias_f.legsource xbias_f.nbiassource xcore_f.xtank_vbias xcore_f.xtank_gbp xcore_f.xtank_gbn ibias_r tankp_r tankn_r common_r nbias_r outp_r outn_r xbias_r.refmid xbias_r.refsource xbias_r.vcas xbias_r.casgate xbias_r.pcas xbias_r.gate xbias_r.enable xbias_r.disable xbias_r.tailmid xbias_r.tailsource xbias_r.pgate xbias_r.legsource xbias_r.nbiassource xcore_r.xtank_vbias xcore_r.xtank_gbp xcore_r.xtank_gbn tail_f en vctrl b2 b1 b0
-  let level = v($node)
-  if level < -1 | level > vdd + 1
-    echo error: node $node starts at $&level V and lies more than 1 V outside the supply range
-    quit 1
+* After an .ac, vdd names the supply node's small-signal vector, so the level is kept in a variable first.
+set supply = $&vdd
+set worst = 1e3
+foreach code 0 1 2 3 4 5 6 7
+
+  * BAND CODE
+  let level = $supply * floor($code / 4)
+  alter vb2 dc = $&level
+  let level = $supply * (floor($code / 2) - 2 * floor($code / 4))
+  alter vb1 dc = $&level
+  let level = $supply * ($code - 2 * floor($code / 2))
+  alter vb0 dc = $&level
+
+  * START POINT
+  * A false operating point is named here rather than measured.
+  op
+  foreach node ibias_f tankp_f tankn_f common_f nbias_f outp_f outn_f xbias_f.refmid xbias_f.refsource xbias_f.vcas xbias_f.casgate xbias_f.pcas xbias_f.gate xbias_f.enable xbias_f.disable xbias_f.tailmid xbias_f.tailsource xbias_f.pgate xbias_f.legsource xbias_f.nbiassource xcore_f.xtank_vbias xcore_f.xtank_gbp xcore_f.xtank_gbn ibias_r tankp_r tankn_r common_r nbias_r outp_r outn_r xbias_r.refmid xbias_r.refsource xbias_r.vcas xbias_r.casgate xbias_r.pcas xbias_r.gate xbias_r.enable xbias_r.disable xbias_r.tailmid xbias_r.tailsource xbias_r.pgate xbias_r.legsource xbias_r.nbiassource xcore_r.xtank_vbias xcore_r.xtank_gbp xcore_r.xtank_gbn tail_f en vctrl b2 b1 b0
+    let level = v($node)
+    if level < -1 | level > $supply + 1
+      echo error: node $node starts at $&level V with band code $code and lies more than 1 V outside the supply range
+      quit 1
+    end
+  end
+
+  * ATTENUATION
+  ac lin 35 4.8g 4.97g
+  let loss = db(v(common_r)) - db(v(common_f))
+  meas ac code_atten_db min loss from=4.8g to=4.97g
+  echo band code $code attenuation $&code_atten_db dB
+  if code_atten_db < $worst
+    set worst = $&code_atten_db
   end
 end
-
-* ATTENUATION
-ac lin 35 4.8g 4.97g
-let loss = db(v(common_r)) - db(v(common_f))
-meas ac atten_db min loss from=4.8g to=4.97g
+echo atten_db = $worst
 .endc
 .end

@@ -18,7 +18,7 @@ The pair, both varactor sections, the coupling MIMs, the gate feeds, the bank pl
 A few parts are not.
 The bank's pull-downs sit left of the axis beside the tie column and its pull-ups right of it in their NWell, and each unit's switch wiring and the fixed MIMs' bars are turned half a turn rather than mirrored, which gives both sides the same shapes and cut counts.
 XCd and the section-B divider sit at the upper left and the right edge.
-An XOR of the GDS of commit 9847ff3 with its mirror image (a scratch KLayout count, not committed) leaves 164 um² of Activ, 2107 um² of Metal5, 1600 um² of MIM and 1719 um² of TopMetal1 unmatched on each side, and none of TopMetal2. The MIM part is XCd alone, most of the metal part is XCd and the fixed-MIM bars, and the Activ part is the bank's pull devices and their ties.
+``layout/core_figures.py`` also prints the area of the GDS XOR its image mirrored about the tile's centre line, for each layer, in ``make layout``. On the tree of this note it leaves 328 um² of Activ, 4213 um² of Metal5, 3200 um² of MIM and 3438 um² of TopMetal1, half of each on either side of the axis, and none of TopMetal2. The MIM part is XCd alone, most of the metal part is XCd and the fixed-MIM bars, and the Activ part is the bank's pull devices and their ties.
 
 .. list-table::
    :header-rows: 1
@@ -93,185 +93,78 @@ Extracted core
    * - ff_hot
      - 2.4746
 
-The extracted wiring capacitance, summed over every pair of nets, is 157.4 fF on tankp, 158.3 fF on tankn and 119.8 fF on common (``make extract`` on commit 7122d4f, summed by a scratch count that is not committed), and 158.4 fF, 159.3 fF and 119.8 fF with the larger bank of commit 9847ff3.
-Of the first figures, 34.2 fF lies between tankp and tankn, 56.8 fF and 56.3 fF between each tank and common (mostly finger to finger inside the pair) and 32.9 fF and 35.5 fF from each tank to vss.
-This replaces the schematic's estimated 12 fF a side, and together with the finger-by-finger simulation of the extracted devices it moved code 4 at tt from 2.5181 GHz on the schematic to 2.4392 GHz.
+``make extract`` prints the extracted wiring capacitance on tankp, tankn and common, summed over every pair of nets, with its largest parts (``layout/extracted_caps.py``).
+On the tree of this note it gives 158.5 fF on tankp, 159.3 fF on tankn and 119.8 fF on common.
+Of these, 34.7 fF lies between tankp and tankn, 56.8 fF and 56.3 fF between each tank and common (mostly finger to finger inside the pair) and 33.3 fF and 35.8 fF from each tank to vss.
+This replaces the schematic's estimated 12 fF a side, and it moved code 4 at tt from 2.5181 GHz on the schematic to 2.4392 GHz.
 The fixed MIM plates were trimmed from 20.85 um to 19.7 um square so that the band search still picked code 4 at typical.
 With the larger bank units, which slow MOS with fast passives needs (design notes), the fixed MIM is 19.8 um square and the search picks code 3 at typical.
 
 Wire resistance
 ---------------
 
-Extraction is capacitance only, so the series resistance of the capacitor branches is counted here from the drawn cuts and squares.
-Cut counts were taken with a scratch KLayout count (not committed) in the GDS of ``make layout`` on commit 9847ff3.
-Sheet and cut resistances are the kit's Magic extraction values, typical and high-resistance corner.
+Extraction is capacitance only, so the series resistance of the capacitor branches is counted from the drawn cuts.
+``make layout`` runs ``layout/core_figures.py`` on the GDS, which writes ``build/layout/core_figures.txt``.
+It follows each MIM's plates through their cuts and conductors to the tank straps, or to the switch channel that joins the two MIMs of a bank unit, drops dead ends such as the pull devices' drains, and takes each level's cuts in parallel.
+The cut resistances are the kit's Magic extraction values.
 
 .. list-table::
    :header-rows: 1
 
-   * - Layer
-     - Typical
-     - High
-   * - Metal1
-     - 0.110 ohm/sq
-     - 0.135 ohm/sq
-   * - Metal2 to Metal5
-     - 0.088 ohm/sq
-     - 0.103 ohm/sq
-   * - TopMetal1
-     - 0.018 ohm/sq
-     - 0.021 ohm/sq
+   * - Cut
+     - Typical (ohm)
+     - High (ohm)
    * - Cont
-     - 17 ohm
-     - 22 ohm
+     - 17
+     - 22
    * - Via1 to Via4
-     - 9 ohm
-     - 20 ohm
+     - 9
+     - 20
    * - TopVia1
-     - 2.2 ohm
-     - 4.0 ohm
+     - 2.2
+     - 4.0
    * - TopVia2
-     - 1.1 ohm
-     - 2.2 ohm
+     - 1.1
+     - 2.2
 
-The Vmim cuts between TopMetal1 and the MIM are not listed in those values.
-There are 256 of them under a fixed MIM and 42 under a bank unit, so they are left out below.
-
-Fixed MIM
-~~~~~~~~~
-
-The path of XCfp runs from the tankp strap through the top plate to the bottom plate, then through its tab and TopMetal1 bar to the tankn strap.
-XCfn is the same path turned over.
+The Vmim cuts between TopMetal1 and the MIM have no value there, and a plate has hundreds of them, so they are counted but left out.
+Metal is not counted by any committed run either.
+The figures below are from ``make layout`` on the tree of this note, whose drawing last changed in commit 65eabe3.
 
 .. list-table::
    :header-rows: 1
 
-   * - Piece
-     - Drawn
+   * - Branch
+     - Cuts
      - Typical (ohm)
      - High (ohm)
-   * - TopVia2, strap to top plate
-     - 50 cuts
-     - 0.022
-     - 0.044
-   * - Metal5 bottom plate, fed along one edge
-     - 1/3 square
-     - 0.029
-     - 0.034
-   * - TopVia1, tab to bar
-     - 114 cuts
-     - 0.019
-     - 0.035
-   * - TopMetal1 bar, 4 um wide
-     - about 4.7 squares
-     - 0.085
-     - 0.099
-   * - TopVia2, bar to strap
-     - 8 cuts
-     - 0.138
-     - 0.275
-   * - Total
-     -
-     - 0.29
-     - 0.49
+   * - fixed MIM, each of two
+     - 45 TopVia2 from the strap to the top plate, 96 TopVia1 from the bottom plate to its bar, 8 TopVia2 from the bar to the far strap
+     - 0.18
+     - 0.37
+   * - bank unit, each of seven, both sides
+     - 32 TopVia2, 240 Via4, 234 Via3, 50 Via2, 50 Via1, 65 Cont
+     - 3.03
+     - 5.69
+   * - bank unit, Cont to Via4 only
+     - as above, without TopVia2
+     - 2.89
+     - 5.42
 
-The path stays under the 0.5 ohm budget, though only just at the high corner, where the eight TopVia2 cuts on the bar take half of it.
-A taller bar would add a row of cuts if the budget tightens.
+An earlier version of this note gave 50 and 114 cuts for the fixed MIM, from an uncommitted count on the GDS of commit 9847ff3, which the committed script does not reproduce on the current drawing.
+The fixed-MIM path keeps most of its 0.5 ohm budget for the TopMetal1 bar, whose metal is not counted here.
 
-Bank unit
-~~~~~~~~~
-
-A unit's branch runs from the tankp strap through XCup, xp, the switch, xn and XCun to the tankn strap.
-The switch has five source and drain strips, three on xp and two on xn.
-
-- Via2 covers every strip over its full length, under a Metal3 finger per strip.
-- The xp fingers rise to a Metal3 plate above the switch and the xn fingers fall to one below it.
-- Metal4 over the same half of the switch picks up Via3 along the fingers and over the plate.
-- A column beside the switch, under the unit MIM's bottom plate, carries the largest Via3 array and the Via4 array.
-- xn is the half-turn of xp about the switch centre, so both sides have the same stack.
-
-The pull-up gates are tapped 0.85 um outward of the device centre, at the mirror image of the pull-down taps, so that the xp and xn columns have the same width.
-The pull-up sources are on vbias, not vdd, through a Metal2 column that runs over their source pads from the lowest unit up to the vbias bar on Metal3, while the NWell keeps its n-tap on vdd.
-The switch gate leaves its bottom gate bar on Metal2 to the left of the fingers, because the xn plate covers the axis below the switch.
-
-Cut counts below were taken with a scratch KLayout count (not committed) on the GDS of ``make layout``, and they are the same in every unit.
-The Metal3 and Metal4 figures come from a scratch sheet solve of the drawn shapes (also not committed), with each cut as a resistor and the channel current shared among the strips by the fingers each strip serves.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Piece
-     - xp side
-     - xn side
-     - Typical (ohm)
-     - High (ohm)
-   * - TopVia2, strap to top plate
-     - 16 cuts
-     - 16 cuts
-     - 0.14
-     - 0.28
-   * - Metal5 plate to the column
-     - about 0.15 square
-     - about 0.15 square
-     - 0.03
-     - 0.03
-   * - Via4, column to plate
-     - 120 cuts
-     - 120 cuts
-     - 0.15
-     - 0.33
-   * - Metal4 column and half-switch bar
-     - sheet solve
-     - sheet solve
-     - 0.05
-     - 0.06
-   * - Via3, fingers, plate and column
-     - 119 cuts
-     - 115 cuts
-     - 0.15
-     - 0.34
-   * - Metal3 fingers and plate
-     - sheet solve
-     - sheet solve
-     - 0.35
-     - 0.41
-   * - Via2 on the strips
-     - 30 cuts
-     - 20 cuts
-     - 0.75
-     - 1.67
-   * - Via1 on the strips (generator)
-     - 30 cuts
-     - 20 cuts
-     - 0.75
-     - 1.67
-   * - Cont on the strips (generator)
-     - 39 cuts
-     - 26 cuts
-     - 1.09
-     - 1.41
-   * - Total
-     -
-     -
-     - 3.5
-     - 6.2
-
-The switch is 18 um wide in four 4.5 um fingers.
+The bank unit's switch is 18 um wide in four 4.5 um fingers, with three source and drain strips on xp and two on xn.
 Its on-resistance, from a single-device operating point in ngspice with the gate at vdd and 10 mV across it (a scratch deck, not committed), is 35.0 ohm at tt, 35.7 ohm at ff_hot and 48.5 ohm at ss_hot.
+The contacts and vias between the plates and the channel then take 8.3 % of the switch at typical, within the 10 % budget.
+With high-corner cut resistances they take 11.2 % of the switch at ss_hot, so the budget is missed when the high cut values and the slow switch are taken together, and the case is listed in signoff/pending.
+The 16 um switch of the earlier drawing missed it in the same way (6.02 ohm against 55.0 ohm, 10.9 %, from the same scratch deck).
 
-The contacts and vias between the plates and the channel (Cont up to Via4) add up to 2.89 ohm at typical, which is 8.3 % of the switch's 35.0 ohm, so the 10 % budget is met at typical.
-With high-corner cut resistances they add up to 5.42 ohm, which is 11.2 % of the switch at ss_hot, so the budget is missed there when the high cut values and the slow switch are taken together, and the case is listed in signoff/pending.
-The 16 um switch of the earlier drawing missed it in the same way (6.02 ohm against 55.0 ohm, 10.9 %, from the same scratch deck), which the earlier note hid by taking the architecture's 64 ohm for the switch.
-Counting metal and TopVia2 as well, the branch wiring is 3.5 ohm at typical and 6.2 ohm at the high corner.
-The Metal3 figure is the sheet solve of the earlier drawing, with 4 um fingers, and was not solved again for the 4.5 um fingers.
+The 4.5 um fingers leave room for one row of 13 contacts or 10 vias per strip, so Cont, Via1 and Via2 can only come down with a different finger geometry in the schematic.
+Fewer and longer fingers would meet the 10 % at ss_hot, but neither two 9 um fingers nor one 18 um finger fits the 11.7 um unit pitch with the plates above and below the switch, so that is a redraw of the bank, which was not done.
 
-Cont, Via1 and Via2 take 2.59 ohm of the typical figure and 4.75 ohm of the high one.
-The 4.5 um fingers leave room for one row of 13 contacts or 10 vias per strip, so these three levels can only come down with a different finger geometry in the schematic.
-Weighting each strip by the square of the current it carries, four fingers give 0.0875 times the resistance of a single cut at each level (10 cuts on each 4.5 um strip), two 9 um fingers 0.075 times and one 18 um finger 0.05 times, so fewer and longer fingers are the way to meet the 10 % at ss_hot.
-Neither fits the 11.7 um unit pitch with the plates above and below the switch, so that is a redraw of the bank, which was not done in this change.
-The sheet solve also shows the Via3 cuts next to the fingers carrying more than their share, which adds about 0.07 ohm at typical to the count-based Via3 figure.
-
-Two 135 fF MIMs in series give 890 ohm of reactance at 2.65 GHz, the top of the band, so at ff_hot the branch Q is 22.7 with the switch and the typical wiring (39.2 ohm) and 21.2 with the high-corner wiring (41.9 ohm).
+Two 135 fF MIMs in series give 890 ohm of reactance at 2.65 GHz, the top of the band.
+At ff_hot, with the switch's 35.7 ohm and the high-corner cuts, the branch Q is 21.5 before metal, and it stays over 20 while the metal adds less than 3 ohm.
 The tune bench's amplitude at the high codes at ff_hot remains the check.
 
 The wider wiring adds capacitance on the plate nodes, which raises each unit's off-state capacitance.

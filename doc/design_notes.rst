@@ -156,11 +156,29 @@ The extracted wiring puts about 160 fF on each tank node, most of it finger to f
 At tt, code 4 and 0.6 V the schematic without wire loads gives 2.5181 GHz and the extracted core 2.4392 GHz (``signoff sim signoff/vco.toml osc --corner tt``, with and without ``--schematic``, on commit 7363556), so the layout moved the band down by 79 MHz, 3.1 %.
 The fixed MIM plates went from 20.85 um to 19.7 um square to bring code 4 back to the centre of the band, and later to 19.8 um with the bank change of the next note.
 
-Most of that move is not wiring.
-The extracted netlist holds every transistor finger as a device of its own (about 240 PSP instances), and signoff notes that finger-by-finger simulation carries up to 20 % more gate capacitance than one multi-finger instance.
-In an exploratory run of the tt osc deck over 30 ns, with the extracted fingers merged back into multi-finger devices by a scratch script and every wiring capacitance kept, f0 came out 59 MHz higher (2.4993 against 2.4404 GHz) and the run took half the time.
-We trim and sign off on the finger-by-finger netlist, so the band may sit up to about two codes higher than the figures here, and the band search then picks a code with more capacitance.
-A band that much higher would run out of codes again at slow MOS with fast passives, where code 7 keeps 14.5 MHz of guard (next note).
+The extracted netlist holds every transistor finger as a device of its own (about 240 PSP instances), written with pre_layout=0, and signoff notes that finger-by-finger simulation can carry up to 20 % more gate capacitance than one multi-finger instance.
+An exploratory run of the tt osc deck over 30 ns, with the extracted fingers merged back into multi-finger devices by a scratch script and every wiring capacitance kept, put f0 59 MHz higher (2.4993 against 2.4404 GHz), and an earlier version of this note took that as a sign that the band might sit two codes higher.
+That run did not record which pre_layout the merged devices took.
+
+``make pair-cgg`` runs ``benches/pair_cgg.sp``, one pair half (80 um / 0.2 um, 16 fingers) at tt with Vgs 0.54 V and Vds 1.2 V, and takes Cgg from the gate's AC current at 1 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form of the half
+     - Cgg (fF)
+   * - schematic, one instance, the kit's default pre_layout=1
+     - 135.4
+   * - 16 single fingers with pre_layout=0, as the extraction writes them
+     - 135.0
+   * - the same fingers with pre_layout=1
+     - 165.4
+   * - one merged instance with pre_layout=0
+     - 105.1
+
+The extracted fingers therefore carry the gate capacitance of the kit's own schematic form.
+A merged device that keeps the extraction's pre_layout=0 loses about 30 fF a half, which raises f0 in the same direction as the 59 MHz of the scratch run, so that run most likely dropped real gate capacitance.
+We trim and sign off on the finger-by-finger netlist, which is the right form, and the band is where the figures here put it.
 
 Band coverage at slow MOS with fast passives
 --------------------------------------------
@@ -186,9 +204,9 @@ We made three changes (commit 9847ff3):
 - The fixed MIM is 19.8 um square, and the nominal code is 3, which leaves three codes on one side and four on the other.
 
 A first trial with a 19.85 um fixed MIM, run as the tune bench at five crossings and at tt (``signoff sim``, uncommitted tree), left 7.5 MHz over 2.4835 GHz at code 0 at ff MOS, 1.32 V, -40 C with slow passives and 12.3 MHz under the compare at code 7 at ss MOS, -40 C with fast passives, so the fixed MIM was cut by about 6 fF to 19.8 um to share the margin.
-In the corner record of commit 719b278 (the same circuit and layout as 9847ff3) every row holds over the whole range, and it holds again in that of commit 65eabe3 (doc/corners.rst) after the stress change, with a least guard of 5.04 MHz (tt MOS, 1.08 V, -40 C, fast passives, code 6).
-At 1.08 V, slow MOS with fast passives now starts its code at 2.3855 GHz (ss, -40 C, code 7), 2.3769 GHz (ss, 85 C, code 7), 2.3762 GHz (sf, -40 C, code 7) and 2.3923 GHz (sf, 85 C, code 6).
-The least guard is 5.3 MHz, at tt MOS, 1.08 V, 85 C with slow passives in code 0, and the least margin over 2.4835 GHz is 6.1 MHz, at sf MOS, 1.32 V, -40 C with slow passives.
+In the corner record of commit 719b278 (the same circuit and layout as 9847ff3) every row holds over the whole range, and it holds again in that of commit 045e59e (doc/corners.rst), after the stress change and the bias block's noise change.
+In that record, at 1.08 V, slow MOS with fast passives starts its code at 2.391 GHz (ss, -40 C, code 7), 2.378 GHz (ss, 85 C, code 7), 2.382 GHz (sf, -40 C, code 7) and 2.395 GHz (sf, 85 C, code 6).
+The least guard is 5.08 MHz, at tt MOS, 1.08 V, -40 C with fast passives in code 6, and the least margin over 2.4835 GHz at 1.0 V is 13.4 MHz, at ss MOS and -40 C with slow passives at 1.08 V and with fast passives at 1.32 V.
 At tt the search picks code 3, which starts 17.6 MHz under the compare while code 2 starts 9.2 MHz over it (CI run of commit dfc1dfe).
 
 Device stress at 1.32 V and -40 C

@@ -5,7 +5,7 @@ The plan was reviewed before any circuit work, and a second reading of the plan 
 The landed first cut was then run at corners outside CI and its drawn-core plan was read again (H), and the work on the corners and the drawn core found more (C).
 The landed drawn core was then run and read again (D).
 Each finding below holds its failing case, its severity, what we changed, and the run or test that now covers it.
-Runs named "CI" are the ``signoff run`` of ``signoff/vco.toml`` and ``signoff/core.toml`` inside ``.ci/run`` on a clean clone of commit dfc1dfe (28.3 minutes), and for rows K2 and S1 to S7 those of commit 8f6bc94 (22.7 minutes), the first with the own row device_stress, and for rows D1 to D9 those of commit f98b2dc (15.8 minutes).
+Runs named "CI" are the ``signoff run`` of ``signoff/vco.toml`` and ``signoff/core.toml`` inside ``.ci/run`` on a clean clone of commit dfc1dfe (28.3 minutes), and for rows K2 and T1 to T7 those of commit 8f6bc94 (22.7 minutes), the first with the own row device_stress, and for rows D1 to D9 those of commit f98b2dc (15.8 minutes).
 No limit was eased for any of them.
 
 .. list-table::
@@ -156,8 +156,8 @@ Findings while closing the corners and drawing the core
    * - C7
      - ``make corners`` on commit 7122d4f: at 1.08 V, slow MOS with fast passives needs more capacitance than code 7 gives. The band starts at 2.4122 GHz (ss, -40 C), 2.4049 GHz (ss, 85 C) and 2.4025 GHz (sf, -40 C) against at most 2.400 GHz, and sf at 85 C keeps only 3.6 MHz of the 5 MHz guard. The MIM's ±10 % moves the band by about three codes, and slow MOS adds 10 to 20 MHz on the same side.
      - serious
-     - The drawn bank's step was 23.8 MHz at tt (code 3 to 4 at 0.2 V), against the plan's 30 to 35 MHz, because the plate wiring raises each unit's off-state capacitance. Each unit's MIM is now 9 x 9.9 um (135 fF) at 11.7 um pitch, its switch 18 um wide so that the branch Q holds, the fixed MIM 19.8 um, and the nominal code 3, which keeps three codes on one side and four on the other. Code 7 then starts at 2.3855 GHz at ss MOS, 1.08 V, -40 C with fast passives (14.5 MHz of guard), and code 0 at ff, 1.32 V, -40 C, slow passives, still reaches 2.4948 GHz.
-     - ``make corners`` on commits 719b278 and 65eabe3 (doc/corners.rst), every row met over the whole range; the CI corners hold (ss_cold and ss_hot have slow passives, ff_hot fast ones).
+     - The drawn bank's step was 23.8 MHz at tt (code 3 to 4 at 0.2 V), against the plan's 30 to 35 MHz, because the plate wiring raises each unit's off-state capacitance. Each unit's MIM is now 9 x 9.9 um (135 fF) at 11.7 um pitch, its switch 18 um wide so that the branch Q holds, the fixed MIM 19.8 um, and the nominal code 3, which keeps three codes on one side and four on the other. In the corner record of commit 045e59e (doc/corners.rst) code 7 starts at 2.391 GHz at ss MOS, 1.08 V, -40 C with fast passives (8.8 MHz of guard), and code 0 at ff MOS, 1.32 V, -40 C with slow passives reaches 2.507 GHz at 1.0 V.
+     - ``make corners`` on commits 719b278, 65eabe3 and 045e59e (doc/corners.rst), every row met over the whole range; the CI corners hold (ss_cold and ss_hot have slow passives, ff_hot fast ones).
 
 Review of the bank change
 -------------------------
@@ -220,37 +220,37 @@ The rows below are its findings.
      - Severity
      - Fix
      - Covered by
-   * - S1
+   * - T1
      - The single-corner run at ss MOS, 1.32 V, -40 C with fast passives picked code 7, where every bank unit is on, so it did not test the off plates at the corners that failed.
      - moderate
      - None in the circuit. The corners at 1.32 V and -40 C with slow passives pick codes 0 and 1, where most units are off.
      - ``make corners`` on commit 65eabe3, stress column at the four ``*_132_m40_wcs`` corners (1.520 to 1.533 V).
-   * - S2
+   * - T2
      - signoff/pending, the README, K1, K2 and three design notes still gave the old figures, 80 times ibias or 0.3 pF.
      - moderate
      - Rewritten for the changed circuit.
      - No test.
-   * - S3
+   * - T3
      - A design note said that the tank falls faster than the current, while its own figures (0.86 of the tank for 0.85 of the current) say it falls slightly slower, and it did not say that scaling ibias also scales the buffer and cascode legs.
      - minor
      - Sentence removed, and the scaled legs named.
      - No test.
-   * - S4
+   * - T4
      - Less amplitude raises Kvco, and the range's worst was 265.9 MHz/V against 300 MHz/V.
      - moderate
      - None needed. The worst is now 277.0 MHz/V (ff MOS, 1.08 V, 85 C, slow passives).
      - ``make corners`` on commit 65eabe3 (Kvco column); row kvco in CI.
-   * - S5
+   * - T5
      - A pull-up with its source on vbias has less gate drive, so a plate that turns off during the band search could settle slowly.
      - minor
      - None needed. An exploratory .op gives 0.18 to 0.47 Mohm over the corners, about what it was on vdd.
      - The design note on device stress. The band-select logic still has to allow for the settling when it is built.
-   * - S6
+   * - T6
      - The stress figure leaves out the buffer followers, whose gate is on the tank, while the comment said every device that the tank swings.
      - minor
      - Comment and row text narrowed to the devices checked. The followers see about 0.6 V from gate to drain by estimate.
      - No test.
-   * - S7
+   * - T7
      - XCcomp's comment gave 0.26 pF for a 12.9 um MIM, about 0.25 pF.
      - minor
      - Comment mended.

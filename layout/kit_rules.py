@@ -50,7 +50,7 @@ class CheckError(Exception):
 
 
 # KIT LAYERS
-def kit_layers(path):
+def kit_layers(path, names=LAYERS):
     try:
         tree = ElementTree.parse(path)
     except (OSError, ElementTree.ParseError) as error:
@@ -66,10 +66,10 @@ def kit_layers(path):
             numbers[name.strip()] = (int(layer), int(datatype))
         except ValueError:
             raise CheckError(f"unparsed layer source '{source}' for {name} in {path}")
-    missing = [name for name in LAYERS if name not in numbers]
+    missing = [name for name in names if name not in numbers]
     if missing:
         raise CheckError(f"layer unknown to {path}: {', '.join(missing)}")
-    return {name: numbers[name] for name in LAYERS}
+    return {name: numbers[name] for name in names}
 
 
 # LAYOUT

@@ -2,13 +2,22 @@ from pathlib import Path
 
 # KIT LAYERS
 ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 IND = (27, 0)
 METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0)}
 TOPMETAL2 = (134, 0)
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+TOPVIA2 = (133, 0)
+MIM = (36, 0)
+VMIM = (129, 0)
 
 FOLDER = Path(__file__).parent / "layouts"
+FIGURES = FOLDER / "figures"
 
 
 def tie(x1, y1, x2, y2):
@@ -144,6 +153,73 @@ def metal_cases():
     return cases
 
 
+# CAPACITOR BRANCHES
+# Cuts are 0.5 um squares at a 1 um pitch along x.
+def cuts(layer, x, y, count):
+    return [(layer, x + 1.0 * i, y, x + 1.0 * i + 0.5, y + 0.5) for i in range(count)]
+
+
+def mirrored(rectangles):
+    return [(layer, -x2, y1, -x1, y2) for layer, x1, y1, x2, y2 in rectangles]
+
+
+def fixed_branch():
+    return [
+        (TOPMETAL2, -20, 0, -14, 40),
+        (TOPMETAL2, 14, 0, 20, 40),
+        (MIM, -5, 10, 5, 20),
+        *cuts(VMIM, -3, 14, 4),
+        (TOPMETAL1, -20, 10, 5, 20),
+        *cuts(TOPVIA2, -19.8, 15, 6),
+        (METAL[5], -6, 9, 6, 26),
+        (TOPMETAL1, -4, 23, 19, 26),
+        *cuts(TOPVIA1, -4, 24, 10),
+        *cuts(TOPVIA2, 15, 24.5, 3),
+    ]
+
+
+def unit_half():
+    """The left half of a bank unit: plate, via stack and the switch's left source or drain."""
+    return [
+        (TOPMETAL2, -30, 0, -24, 60),
+        (MIM, -20, 30, -10, 40),
+        *cuts(VMIM, -18, 34, 2),
+        (TOPMETAL1, -29, 30, -10, 40),
+        *cuts(TOPVIA2, -29, 35, 4),
+        (METAL[5], -21, 20, -9, 41),
+        *[(METAL[level], -21, 20, -9, 24) for level in (2, 3, 4)],
+        *cuts(VIA[4], -20, 22, 8),
+        *cuts(VIA[3], -20, 21, 7),
+        *cuts(VIA[2], -20, 22, 6),
+        *cuts(VIA[1], -20, 21, 5),
+        (METAL[1], -21, 5, -9, 24),
+        (METAL[1], -9, 5, -2, 8),
+        (ACTIV, -6, 5, 0, 8),
+        *cuts(CONT, -5.5, 6.25, 3),
+    ]
+
+
+def bank_unit():
+    # The switch's gate sits on the axis; the pull device on the left has no mirror image.
+    pull = [(ACTIV, -20, 12, -14, 14), (GATPOLY, -17.5, 11, -16.5, 15), *cuts(CONT, -19.5, 12.75, 2)]
+    return unit_half() + mirrored(unit_half()) + [(GATPOLY, -1, 3, 1, 10)] + pull
+
+
+def figure_cases():
+    return {
+        "branch_fixed": (
+            "one MIM between two straps: 6 TopVia2 to the top plate, 10 TopVia1 and 3 TopVia2 from the bottom plate",
+            fixed_branch(),
+        ),
+        "branch_unit": (
+            "two MIMs through a switch: per side 4 TopVia2, Via4 to Via1 8 7 6 5, 3 Cont; a pull device on the left",
+            bank_unit(),
+        ),
+        "branch_none": ("tank straps and no capacitor", [(TOPMETAL2, -20, 0, -14, 40), (TOPMETAL2, 14, 0, 20, 40)]),
+        "branch_no_bottom": ("a MIM with its top plate and no bottom plate", fixed_branch()[:6]),
+    }
+
+
 # TEXT FORMAT
 # One rectangle a line: layer datatype x1 y1 x2 y2, in um
 def format_case(name, description, rectangles):
@@ -157,11 +233,11 @@ def all_cases():
     return {**latch_up_cases(), **metal_cases()}
 
 
-def write_cases(folder=FOLDER):
+def write_cases(folder=FOLDER, cases=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     names = []
-    for name, (description, rectangles) in sorted(all_cases().items()):
+    for name, (description, rectangles) in sorted((all_cases() if cases is None else cases).items()):
         (folder / f"{name}.txt").write_text(format_case(name, description, rectangles))
         names.append(f"{name}.txt")
     return names
@@ -170,3 +246,5 @@ def write_cases(folder=FOLDER):
 if __name__ == "__main__":
     for name in write_cases():
         print(FOLDER / name)
+    for name in write_cases(FIGURES, figure_cases()):
+        print(FIGURES / name)
