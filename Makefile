@@ -28,6 +28,7 @@ deps:
 cases:
 	$(PYTHON) tests/cases/make_cases.py
 	$(PYTHON) tests/cases/make_layout_cases.py
+	$(PYTHON) tests/cases/make_datasheet_cases.py
 
 # SWEEPS OUTSIDE CI
 # Each writes its figures under build/corners and a generated record into doc/.
@@ -95,3 +96,17 @@ pair-cgg:
 model: deps $(GDS)
 	$(SIGNOFF) sim -j $(JOBS) signoff/vco.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/model
 	$(PYTHON) tests/cases/make_model_cases.py build/model $$(git describe --always --dirty) tt ss_cold ss_hot ff_hot
+
+# DATASHEET
+# The signoff runs are made only where their tables are missing, never because the GDS is newer
+.PHONY: datasheet
+
+datasheet: deps build/signoff/vco/spec/values.csv build/signoff/core/spec/values.csv build/layout/core_figures.txt
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) -m brisktank.datasheet
+
+build/signoff/%/spec/values.csv: | $(GDS)
+	$(SIGNOFF) run signoff/$*.toml
+
+build/layout/core_figures.txt: $(GDS) layout/core_figures.py
+	$(PYTHON_EXE) layout/core_figures.py $(GDS) --out $@

@@ -79,6 +79,9 @@ def main():
         raise measure.MeasureError(f"en crossed half of vdd {len(rising)} times")
     index = rising[0]
     en_half = time[index] + (vdd / 2 - en[index]) * (time[index + 1] - time[index]) / (en[index + 1] - en[index])
+    centres, amplitudes = measure.envelope(time, tank)
+    np.savetxt(rig.folder() / "startup_envelope.csv", np.column_stack([(centres - en_half) * 1e9, amplitudes]),
+               fmt="%.6g", delimiter=",", header="time_ns,envelope_v", comments="")
 
     # TAIL AFTER ENABLE
     # The lowest 10 ns mean of the tail current from 20 ns after en, against the enabled run.

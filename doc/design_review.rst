@@ -261,8 +261,8 @@ Review of the drawn core and the closed corners
 -----------------------------------------------
 
 The landed tree at commit ed204af was run on a clean clone, at further corners inside the specification's ranges, and read as netlists, extracted netlist and waveforms.
-Rows D1, D4, D5 and D8 are mended here, and their covering runs are the CI run of commit f98b2dc (15.8 minutes) and the runs named in the rows.
-Rows D2, D3, D6, D7 and D9 concern the documents and the figures of the drawn core, and are still open for the datasheet's work.
+Rows D1, D4, D5 and D8 were mended first, and their covering runs are the CI run of commit f98b2dc (15.8 minutes) and the runs named in the rows.
+Rows D2, D3, D6, D7 and D9 concern the documents and the figures of the drawn core, and were mended with the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -281,13 +281,13 @@ Rows D2, D3, D6, D7 and D9 concern the documents and the figures of the drawn co
    * - D2
      - The drawn core's wire resistance, mirror XOR and extracted capacitance come from counts that no committed run makes.
      - moderate
-     - Open, with the datasheet.
-     - None yet.
+     - ``make layout`` runs ``layout/core_figures.py``, which follows each MIM's plates through their cuts to the straps or the switch channel, drops dead ends, and prints each branch's cut counts and cut resistance at typical and high values and the mirror XOR by layer. ``make extract`` prints the wiring capacitance on tankp, tankn and common (``layout/extracted_caps.py``). The drawn-core note takes its figures from them and drops the uncommitted sheet solve. The script finds 45 and 96 cuts on the fixed MIM's path where the note had 50 and 114.
+     - ``tests/test_core_figures.py`` on small layouts in tests/cases (a fixed branch, a bank unit with a pull device that must be left out, a layout with no branch); ``make layout`` in CI prints the figures.
    * - D3
      - This review uses S1 to S3 and S1 to S7 for two different tables.
      - minor
-     - Open, with the datasheet.
-     - None yet.
+     - The review of the stress change uses T1 to T7, and the run note at the top names them so.
+     - No test.
    * - D4
      - osc at tt over 20 mismatch samples with seed 7: sample 13 starts from a false operating point (the tail's gate at -4.27e12 V, ibias at -3.38 V) and runs into signoff's time-out, so both mismatch rows go unmeasured. The gate filter's node carries no DC current, and the rppd model admits a solution at any voltage there.
      - serious
@@ -301,13 +301,13 @@ Rows D2, D3, D6, D7 and D9 concern the documents and the figures of the drawn co
    * - D6
      - A design note says the band may sit two codes higher, from a run with the extracted fingers merged back with pre_layout=0, while the extracted fingers agree with the kit's schematic form.
      - moderate
-     - Open, with the datasheet.
-     - None yet.
+     - ``benches/pair_cgg.sp`` (``make pair-cgg``) compares one pair half in four forms: 135.4 fF as one schematic instance, 135.0 fF as the extracted fingers with pre_layout=0, 165.4 fF as the fingers with pre_layout=1 and 105.1 fF as one merged instance with pre_layout=0 (tt, Vgs 0.54 V, Vds 1.2 V). The note "Layout moved the band" now says that the extracted fingers are the right form and that the band does not sit higher.
+     - ``make pair-cgg``, run by hand, not in CI.
    * - D7
      - The filter bench runs band code 3 at every corner, while the rows hold at the chosen code.
      - minor
-     - Open, with the datasheet.
-     - None yet.
+     - The filter deck runs its .ac at all eight codes, each after a checked operating point, and prints the least attenuation, which covers the chosen code without a band search. At tt the codes give 26.61 dB (code 0) to 26.41 dB (code 7).
+     - filter bench at every corner in CI; the planted fault ``bypass_in_wrong_unit``.
    * - D8
      - The AM-to-PM term took the tail's noise from a replica with an ideal gate source, so the gate filter resistor's noise was missing. The whole bias block then showed far more: 95 pA/√Hz at ss_cold against the replica's 49, mostly from the leg that biases the cascode, and the row's figure fell to -116.8 dBc/Hz, under the stretch row.
      - moderate
@@ -316,5 +316,5 @@ Rows D2, D3, D6, D7 and D9 concern the documents and the figures of the drawn co
    * - D9
      - Design notes quote band starts, guards and margins that the cited corner record does not hold.
      - minor
-     - Open, with the datasheet. The phase-noise note's table and its sentence on the terms were rewritten from the CI run of commit f98b2dc.
-     - None yet.
+     - The phase-noise note's table and its sentence on the terms were rewritten from the CI run of commit f98b2dc. The band-coverage note, "Layout moved the band" and C7 now give the starts, guards and margins of the corner record of commit 045e59e (least guard 5.08 MHz, 8.8 MHz at code 7 at ss MOS, 1.08 V, -40 C with fast passives).
+     - No test; each figure names its record.
