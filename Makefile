@@ -29,6 +29,7 @@ cases:
 	$(PYTHON) tests/cases/make_cases.py
 	$(PYTHON) tests/cases/make_layout_cases.py
 	$(PYTHON) tests/cases/make_datasheet_cases.py
+	$(PYTHON) tests/cases/make_bandsel_cases.py
 
 # SWEEPS OUTSIDE CI
 # Each writes its figures under build/corners and a generated record into doc/.
@@ -96,6 +97,7 @@ pair-cgg:
 model: deps $(GDS)
 	$(SIGNOFF) sim -j $(JOBS) signoff/vco.toml model --corner tt,ss_cold,ss_hot,ff_hot --samples 0 --out build/model
 	$(PYTHON) tests/cases/make_model_cases.py build/model $$(git describe --always --dirty) tt ss_cold ss_hot ff_hot
+	$(PYTHON) tests/cases/make_bandsel_cases.py
 
 # DATASHEET
 # The signoff runs are made only where their tables are missing, never because the GDS is newer

@@ -1,0 +1,56 @@
+`timescale 1ns / 1ps
+
+module bandsel_reset_tb;
+
+    // start and div are left undriven, as they may be before the LO and its controller are up
+    logic       clk_ref = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       start = 1'bx;
+    logic       div = 1'bx;
+    logic [2:0] code;
+    logic       done;
+    logic       no_cover;
+
+    logic [4:0] unknown = '0;   // code[2:0], done, no_cover
+
+    vco_bandsel dut (.clk_ref, .rst_n, .start, .div, .code, .done, .no_cover);
+
+    always #12.5 clk_ref = ~clk_ref;
+
+    function automatic int count_unknown(input logic [4:0] outputs);
+        int found = 0;
+        for (int index = 0; index < 5; index++)
+            found += $isunknown(outputs[index]);
+        return found;
+    endfunction
+
+    task automatic sample;
+        logic [4:0] outputs;
+        outputs = {code, done, no_cover};
+        for (int index = 0; index < 5; index++)
+            if ($isunknown(outputs[index]))
+                unknown[index] = 1'b1;
+    endtask
+
+    initial begin
+        // POWER-UP
+        repeat (4) @(posedge clk_ref);
+        #1 $display("before reset %0d outputs unknown", count_unknown({code, done, no_cover}));
+
+        // RESET
+        rst_n = 1'b0;
+        #1 sample();
+        repeat (4) @(posedge clk_ref);
+        #1 sample();
+        rst_n = 1'b1;
+
+        // AFTER RESET
+        repeat (100) begin
+            @(posedge clk_ref);
+            #1 sample();
+        end
+        $display("unknown_outputs = %0d", $countones(unknown));
+        $finish;
+    end
+
+endmodule
