@@ -128,9 +128,91 @@ The top cell is `vco vdd vss en ibias vctrl b2 b1 b0 outp outn` in `ip/vco.sp`.
 ## Band code
 
 The band code is chosen by coverage.
-With Vctrl at 0.2 V we take the lowest-capacitance code whose frequency is at most 2.395 GHz, which leaves 5 MHz for the count error of the future band-select logic.
+With Vctrl at 0.2 V we take the lowest-capacitance code whose frequency is at most 2.395 GHz, which leaves 5 MHz for the count error of the band-select logic.
 Its frequency at 1.0 V must then be at least 2.4835 GHz, or no code covers.
 The search is `brisktank.band.choose_code`, run bit by bit, and every command bench runs it again.
+
+## Band-select logic
+
+`rtl/vco_bandsel.sv` chooses the band code by counting the LO against the reference, with Vctrl held at 0.2 V.
+It runs the search of `brisktank.band.search_code` MSB first.
+Each trial applies a code, waits for the bank to settle, and counts div (the LO divided by 16) over a window of the 40 MHz reference.
+A count above 1916, which is 2.395 GHz, means the trial code runs too fast, and the search moves to more capacitance.
+When all three trials run too fast, code 7 is counted as well, and no_cover is raised if it also lies above 2.395 GHz.
+
+div is counted in its own clock domain by a free-running 12-bit counter, which reaches the reference domain in Gray code through two flip-flops.
+The count is the difference of two samples taken exactly 512 reference cycles apart, so the synchroniser's latency cancels.
+Reset is asserted at once and released in each domain through two flip-flops on that domain's clock.
+
+| port | direction | function |
+|---|---|---|
+| clk_ref | input | reference clock, 40 MHz |
+| rst_n | input | asynchronous reset, active low |
+| start | input | a search begins on its rising edge, seen through a two-stage synchroniser |
+| div | input | the LO divided by 16, up to about 182 MHz |
+| code[2:0] | output | band code to b2..b0: 0 after reset, the trial code during a search, the result when done |
+| done | output | low from the start of a search, high while code holds its result |
+| no_cover | output | high with done when code 7 still counts above 2.395 GHz |
+
+A rising edge of start during a search is ignored.
+The start synchroniser resets to 0, so a start held high through reset begins a search as soon as reset is released.
+
+| figure | value |
+|---|---|
+| reference | 40 MHz, ±100 ppm assumed |
+| div at 2.395 GHz | 149.69 MHz |
+| window | 512 cycles, 12.8 µs |
+| one count | 1.25 MHz of LO |
+| compare | more than 1916 counts is over 2.395 GHz |
+| settling wait | 40 cycles from a code change to the first sample, at least 37 of them (925 ns) before the window opens |
+| slowest bank plate | 0.47 Mohm pull-up into 0.2 pF, 94 ns, so the wait is 9.8 time constants |
+| trial | 552 cycles, 13.8 µs |
+| search | 41.4 µs, or 55.2 µs when code 7 is counted |
+
+The count error must stay under the 5 MHz between the compare and 2.400 GHz.
+
+| source | LO error |
+|---|---|
+| quantisation, one count | 1.25 MHz |
+| window edges through the synchronisers, one more count | 1.25 MHz |
+| reference tolerance, 100 ppm | 0.24 MHz |
+| settling left after the wait | under 0.01 MHz |
+| total | 2.74 MHz |
+
+Each sample reads the Gray count either before or after a div edge, so we allow one more count for the two window edges.
+A window of 256 cycles would make one count 2.5 MHz, and the total would then exceed 5 MHz.
+
+### Testbenches of the logic
+
+bandsel_sim (`brisktank/bandsel.py`) runs the RTL in Icarus through ngspice's d_cosim around the Verilog-A model.
+The reference, reset and start are sources with 100 ps edges behind resistors, Vctrl is 0.2 V behind 10 kohm, and code drives b2..b0 through a bridge and 1 kohm.
+Each case is a parameter set of the model in `tests/cases/bandsel/`, written by `tests/cases/make_bandsel_cases.py`.
+The cases are the four fitted corners, each with its tuning curve moved by +0.2 V and -0.2 V, codes placed 0.4 count either side of 2.395 GHz, codes 3.5 MHz over it, code 7 covering alone, and two cases in which no code covers.
+A compare at 2.400 GHz would take the codes that lie 3.5 MHz over.
+The expected code comes from the case's parameters through `brisktank.tuning.frequency` and `brisktank.band.search_code`.
+Where a code lies within one count of 2.395 GHz, either neighbour passes if its frequency at 0.2 V is at most 2.400 GHz.
+Every case makes two checks, its code and its no_cover.
+A run fails the bench (non-zero exit) on d_cosim's warning of mismatched port counts, on any ngspice error, on a done that never rose, on a pin that does not start at its source, or on a result that can't be read.
+With a wrong co-simulator name ngspice printed that warning and then hung in two of three hand runs, so the bench stops ngspice as soon as the warning appears.
+The transient runs with a 1 ns tmax, so every half period of div holds at least two time points, and at most four runs go at once.
+
+bandsel_reset (`benches/bandsel_reset_tb.sv`) leaves start and div at X, asserts reset, and counts the output bits that are X or Z from then until 100 reference cycles after release.
+The planted fault `tests/faults/threshold_at_band_edge.patch` compares the count with 1920 (2.400 GHz).
+
+### Place and route
+
+bandsel_flow (`brisktank/bandsel_flow.py`) takes the logic through the stock OpenROAD flow for ihp-sg13g2 to the final GDS, with the design configuration in `flow/bandsel/`.
+The SDC clocks clk_ref at 25 ns and div at 5.5 ns.
+The two clocks are unrelated, so the Gray count, rst_n and start are each bounded by 5.5 ns to their synchronisers and have no hold check.
+Outputs are budgeted 5 ns against the mean clock arrival, and a 5 % derate, early and late, applies to cells and nets.
+The flow repairs timing at the slow and fast corners with 0.1 ns margins, after the SDC is read again on the built clock tree.
+Clock-tree leaves hold at most 8 sinks, and the tree's buffers stand at most 50 µm apart.
+Tracks are 0.48 µm by 0.42 µm on Metal1 to Metal5, pins lie on the top and bottom edges clear of the supply rings' via stacks, and the fill has no decap cells.
+
+The bench counts the router's violations and the markers of the flow's KLayout deck on the final GDS.
+The deck's 15 die-wide density and coverage rules are printed apart and not counted, because a block this small breaks them on its own, and they belong to the chip after fill.
+The kit's full KLayout deck is not run here (126 s on one thread).
+Timing is judged in one OpenROAD session per corner, with only that corner's Liberty loaded and the flow's extracted parasitics at nominal RC, so the RC corners are not applied.
 
 ## Layout of the repository
 
