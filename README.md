@@ -99,13 +99,15 @@ Only the last line of `signoff run`, SIGNOFF PASS, is signed off; SIGNOFF OPEN m
 
 | target | what it does |
 |---|---|
-| `make layout` | draws vco_core with `layout/vco_core.tcl` into `build/layout/vco_core.mag` and `.gds`, adds the resistor layers that Magic leaves out, and runs `make rules` |
+| `make layout` | draws vco_core with `layout/vco_core.tcl` into `build/layout/vco_core.mag` and `.gds`, adds the resistor layers that Magic leaves out, runs `make rules`, and prints the area, each capacitor branch's cut counts and cut resistance and the mirror XOR by layer into `build/layout/core_figures.txt` (`layout/core_figures.py`) |
 | `make rules` | the project's own LU.b and wide-line spacing measurement (`layout/kit_rules.py`) on the GDS, worst distance and violation count for each rule |
-| `make extract` | `signoff extract` of vco_core into `build/extracted/vco_core.spice` |
+| `make extract` | `signoff extract` of vco_core into `build/extracted/vco_core.spice`, then the wiring capacitance on tankp, tankn and common (`layout/extracted_caps.py`) |
 | `make layout-png` | redraws `doc/vco_core_layout.png` from the GDS |
 | `make corners` | osc and tune over the whole range (40 corners), osc over 50 mismatch samples, the three start-up checks, then writes `doc/corners.rst` |
 | `make current-sweep` | pn at tt and ss_hot with ibias from 35 to 55 uA, then writes `doc/amplitude_current.png` |
 | `make model` | the model bench at the four CI corners, then the fitted parameters into `tests/cases` |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` of both configurations (`brisktank/datasheet.py`), running either first where its table is missing |
+| `make pair-cgg` | the gate capacitance of one pair half in four forms (`benches/pair_cgg.sp`, design notes, layout moved the band) |
 | `make cases` | writes the pytest inputs in `tests/cases` |
 
 `JOBS` sets how many runs a sweep starts at once (4 unless given).
@@ -219,11 +221,13 @@ Timing is judged in one OpenROAD session per corner, with only that corner's Lib
 | folder | contents |
 |---|---|
 | ip/ | one block a file: vco_bias, vco_pair, vco_tank, vco_tailfilter, vco_buffer, vco_core, vco and the inductor models |
-| layout/ | `vco_core.tcl` (the drawn core), the resistor-layer fix-up, the own rule script and the PNG plot |
-| benches/ | the plain ngspice decks osc, filter and mirror |
-| brisktank/ | measurement code, the model fit and the command benches tune, startup, pn and model |
+| layout/ | `vco_core.tcl` (the drawn core), the resistor-layer fix-up, the own rule script, the branch and symmetry figures, the extracted-capacitance sums and the PNG plot |
+| rtl/ | `vco_bandsel.sv`, the band-select logic |
+| flow/ | `bandsel/`, the band-select logic's design configuration for the stock OpenROAD flow |
+| benches/ | the plain ngspice decks osc, filter and mirror, the pair's gate-capacitance deck and the logic's reset testbench |
+| brisktank/ | measurement code, the model fit, the datasheet generator and the command benches tune, startup, pn, model, bandsel, bandsel_reset and bandsel_flow |
 | model/ | `vco.va`, the behavioural model |
 | signoff/ | `vco.toml` (the oscillator on the extracted core), `core.toml` (the drawn core), the locked limits and the open items |
 | sweeps/ | the whole-range corner list (`range.toml`, written by `make_range.py`) and the report that writes `doc/corners.rst` and the current plot |
-| tests/ | pytest, the inputs it uses in tests/cases (written by `make_cases.py` and `make_layout_cases.py`) and the planted faults |
-| doc/ | the design review, the design notes, the drawn core with its wire resistance, and the corner record |
+| tests/ | pytest, the inputs it uses in tests/cases (each set written by its `make_*.py` there) and the planted faults |
+| doc/ | the datasheet and its plots, the design review, the design notes, the drawn core with its wire resistance, and the corner record |
