@@ -90,6 +90,18 @@ pair-cgg:
 	cd build/pair_cgg && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/pair_cgg.sp > pair_cgg.log 2>&1
 	grep -E '^[a-z]+_ff = ' build/pair_cgg/pair_cgg.log
 
+# Switch on-resistance and plate pull-up of one bank unit at the CI corners (drawn-core note, wire resistance)
+.PHONY: bank-unit-ohms
+bank-unit-ohms:
+	rm -rf build/bank_unit_ohms && mkdir -p build/bank_unit_ohms
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/bank_unit_ohms/
+	for corner in "tt tt 1.2 27" "ss_cold ss 1.08 -40" "ss_hot ss 1.08 85" "ff_hot ff 1.32 85"; do \
+	  set -- $$corner; \
+	  printf '.lib cornerMOSlv.lib mos_%s\n.param vdd=%s\n.temp %s\n' $$2 $$3 $$4 > build/bank_unit_ohms/corner.inc; \
+	  (cd build/bank_unit_ohms && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/bank_unit_ohms.sp > $$1.log 2>&1) || exit 1; \
+	  grep -E '^(switch_ohm|pullup_mohm) = ' build/bank_unit_ohms/$$1.log | sed "s/^/$$1 /" | grep . || exit 1; \
+	done
+
 # BEHAVIOURAL MODEL
 .PHONY: model
 

@@ -155,10 +155,10 @@ An earlier version of this note gave 50 and 114 cuts for the fixed MIM, from an 
 The fixed-MIM path keeps most of its 0.5 ohm budget for the TopMetal1 bar, whose metal is not counted here.
 
 The bank unit's switch is 18 um wide in four 4.5 um fingers, with three source and drain strips on xp and two on xn.
-Its on-resistance, from a single-device operating point in ngspice with the gate at vdd and 10 mV across it (a scratch deck, not committed), is 35.0 ohm at tt, 35.7 ohm at ff_hot and 48.5 ohm at ss_hot.
+Its on-resistance, from a single-device operating point with the gate at vdd and 10 mV across it (``make bank-unit-ohms``, ``benches/bank_unit_ohms.sp``), is 35.0 ohm at tt, 40.6 ohm at ss_cold, 48.5 ohm at ss_hot and 35.7 ohm at ff_hot.
 The contacts and vias between the plates and the channel then take 8.3 % of the switch at typical, within the 10 % budget.
 With high-corner cut resistances they take 11.2 % of the switch at ss_hot, so the budget is missed when the high cut values and the slow switch are taken together, and the case is listed in signoff/pending.
-The 16 um switch of the earlier drawing missed it in the same way (6.02 ohm against 55.0 ohm, 10.9 %, from the same scratch deck).
+The 16 um switch of the earlier drawing missed it in the same way (6.02 ohm against 55.0 ohm, 10.9 %, from an uncommitted deck of the same kind).
 
 The 4.5 um fingers leave room for one row of 13 contacts or 10 vias per strip, so Cont, Via1 and Via2 can only come down with a different finger geometry in the schematic.
 Fewer and longer fingers would meet the 10 % at ss_hot, but neither two 9 um fingers nor one 18 um finger fits the 11.7 um unit pitch with the plates above and below the switch, so that is a redraw of the bank, which was not done.

@@ -107,6 +107,7 @@ Only the last line of `signoff run`, SIGNOFF PASS, is signed off; SIGNOFF OPEN m
 | `make current-sweep` | pn at tt and ss_hot with ibias from 35 to 55 uA, then writes `doc/amplitude_current.png` |
 | `make model` | the model bench at the four CI corners, then the fitted parameters into `tests/cases` |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` of both configurations (`brisktank/datasheet.py`), running either first where its table is missing |
+| `make bank-unit-ohms` | the bank switch's on-resistance and the plate pull-up's resistance at the CI corners (`benches/bank_unit_ohms.sp`) |
 | `make pair-cgg` | the gate capacitance of one pair half in four forms (`benches/pair_cgg.sp`, design notes, layout moved the band) |
 | `make cases` | writes the pytest inputs in `tests/cases` |
 
