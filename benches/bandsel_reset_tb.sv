@@ -2,10 +2,10 @@
 
 module bandsel_reset_tb;
 
-    // start and div are left undriven, as they may be before the LO and its controller are up
+    // start is driven low from power-up, as the logic requires, and div is unknown until the LO runs
     logic       clk_ref = 1'b0;
     logic       rst_n = 1'b1;
-    logic       start = 1'bx;
+    logic       start = 1'b0;
     logic       div = 1'bx;
     logic [2:0] code;
     logic       done;
@@ -16,6 +16,15 @@ module bandsel_reset_tb;
     vco_bandsel dut (.clk_ref, .rst_n, .start, .div, .code, .done, .no_cover);
 
     always #12.5 clk_ref = ~clk_ref;
+
+    // DIVIDED LO
+    // div runs at about 150 MHz from the release of reset, so the div side leaves reset as well
+    initial begin
+        wait (rst_n === 1'b0);
+        wait (rst_n === 1'b1);
+        div = 1'b0;
+        forever #3.3 div = ~div;
+    end
 
     function automatic int count_unknown(input logic [4:0] outputs);
         int found = 0;

@@ -23,39 +23,57 @@ WINDOW = 512  # reference cycles a count
 SETTLE = 40  # reference cycles before each count
 RATIO = 16  # div is the LO over 16
 TRIALS = 4  # three steps of the search and the count of code 7
-VCTRL = 0.2  # V
+SEARCHES = (1.0, 0.2)  # V of Vctrl in the first and the second search of a run
+VCTRL = SEARCHES[-1]
 THRESHOLD_HZ = 2.395e9
+FLOOR_HZ = 1.6e9  # 1280 counts, under which a trial is taken for a dead LO
 BAND_LOW_HZ = 2.400e9
 COUNT_HZ = RATIO * REFERENCE_HZ / WINDOW  # LO frequency of one count
+
+# The count of a code at or under 2.395 GHz never exceeds 1916 with the bench's exact reference, so the
+# compare may stand one count over 2.395 GHz but under it only by the transient's own frequency error
+ABOVE = 1.0  # counts
+BELOW = 0.1  # counts
 
 # BENCH
 VDD = 1.2  # V, when run by hand
 EDGE = 100e-12
+RESET_AT = 50e-9
 RESET_ENDS = 200e-9
 START_AT = 400e-9
 TAIL = 40  # reference cycles after the longest search
-STOP = START_AT + (TRIALS * (SETTLE + WINDOW) + TAIL) / REFERENCE_HZ
+LONGEST = (TRIALS * (SETTLE + WINDOW) + TAIL) / REFERENCE_HZ
+STEP_AT = START_AT + LONGEST  # start falls and Vctrl steps
+SECOND_AT = STEP_AT + 1e-6  # ten time constants of Vctrl's 10 kohm and 10 pF
+STOP = SECOND_AT + LONGEST
 TMAX = 1e-9  # every half period of div, 2.75 ns at its fastest, holds at least two time points
 JOBS = 4
-START_TOLERANCE = 1e-3  # V
+PIN_TOLERANCE = 1e-3  # V
 LEVEL_MARGIN = 0.1  # of vdd, beyond which a pin is read as neither 0 nor 1
 MISMATCH = re.compile(r"mismatched XSPICE/co-simulator (input|output) counts")
+DONE_MEASURES = ("first_done", "second_done")
 STARTS = ("vctrl", "b2", "b1", "b0")
-ENDS = ("b2", "b1", "b0", "done", "no_cover")
+RESULTS = ("b2", "b1", "b0", "done", "no_cover")
+DIV_HELD_LOW = ("dead_lo",)  # cases whose div input of the logic is held low
+
+
+@dataclass
+class Search:
+    code: int | None  # None when a band pin sits between the levels
+    no_cover: int | None
+    took: float  # s from start's rise to done's
 
 
 @dataclass
 class Outcome:
     name: str
-    code: int | None = None  # None when a band pin sits between the levels
-    no_cover: int | None = None
-    done_at: float | None = None
+    searches: tuple = ()  # at each Vctrl of SEARCHES
     error: str | None = None
 
 
 # CASES
 # A case is a parameter file of the model. Its expected code and the codes it accepts come from the model's
-# frequency at 0.2 V, so a case that lies within one count of the compare accepts either neighbour.
+# frequency at each search's Vctrl.
 
 def shift_vctrl(parameters, volts):
     """Parameters whose tuning curve is the given one moved by volts along Vctrl: f_new(v) = f(v - volts)."""
@@ -77,36 +95,48 @@ def place_code(parameters, code, hertz, vctrl=VCTRL):
     return dict(parameters, c_fixed=fixed)
 
 
-def frequencies(parameters):
-    return [tuning.frequency(parameters, VCTRL, code) for code in range(8)]
+def frequencies(parameters, vctrl=VCTRL):
+    return [tuning.frequency(parameters, vctrl, code) for code in range(8)]
 
 
-def search(parameters, threshold_hz):
-    """Code and no_cover of an exact search at a compare frequency."""
-    found = frequencies(parameters)
-    code = band.search_code(lambda code, vctrl: found[code], vctrl_low=VCTRL, band_low_hz=threshold_hz,
-                            guard_hz=0.0)
-    return code, int(found[code] > threshold_hz)
+def search(parameters, threshold_hz, vctrl=VCTRL, held_low=False):
+    """Code and no_cover of an exact search at a compare frequency.
+
+    A held div counts nothing, so every trial lies under the floor and the search ends at code 0.
+    """
+    if held_low:
+        return 0, 1
+    found = frequencies(parameters, vctrl)
+    counted = []
+
+    def trial(code, volts):
+        counted.append(code)
+        return found[code]
+
+    code = band.search_code(trial, vctrl_low=vctrl, band_low_hz=threshold_hz, guard_hz=0.0)
+    if code == 7:
+        counted.append(7)
+    slow = any(found[trial_code] < FLOOR_HZ for trial_code in counted)
+    return code, int(found[code] > threshold_hz or slow)
 
 
-def expected(parameters):
-    return search(parameters, THRESHOLD_HZ)
+def expected(parameters, vctrl=VCTRL, held_low=False):
+    return search(parameters, THRESHOLD_HZ, vctrl, held_low)
 
 
-def accepted(parameters, tolerance_hz=COUNT_HZ):
-    """Every (code, no_cover) that a compare within the tolerance of 2.395 GHz gives, less the codes above 2.400 GHz.
+def accepted(parameters, vctrl=VCTRL, held_low=False, above=ABOVE, below=BELOW):
+    """Every (code, no_cover) that a compare from below to above counts around 2.395 GHz gives.
 
     Outcomes change only where the compare crosses a code's frequency, so the edges of the range and each
     frequency inside it, with a point just under it, give every outcome.
     """
-    low, high = THRESHOLD_HZ - tolerance_hz, THRESHOLD_HZ + tolerance_hz
-    found = frequencies(parameters)
+    low, high = THRESHOLD_HZ - below * COUNT_HZ, THRESHOLD_HZ + above * COUNT_HZ
     compares = {low, high}
-    for hertz in found:
-        if low <= hertz <= high:
-            compares |= {hertz, hertz - 1.0}
-    outcomes = {search(parameters, compare) for compare in compares}
-    return {(code, no_cover) for code, no_cover in outcomes if no_cover or found[code] <= BAND_LOW_HZ}
+    if not held_low:
+        for hertz in frequencies(parameters, vctrl):
+            if low <= hertz <= high:
+                compares |= {hertz, hertz - 1.0}
+    return {search(parameters, compare, vctrl, held_low) for compare in compares}
 
 
 def cases(folder=CASES):
@@ -167,26 +197,32 @@ def compile_model(folder):
 
 # DECK
 
-def deck(name, parameters, osdi, logic, vdd):
+def deck(name, parameters, osdi, logic, vdd, held_low=False):
     ramp = f"{EDGE:.4g}"
     period = 1 / REFERENCE_HZ
+    first, second = SEARCHES
     model = " ".join(f"{key}={value!r}" for key, value in parameters.items())
     lines = [
         f"* brisktank bandsel {name}",
         f"vsupply vdd 0 {vdd}",
-        f"vtune vctrl_drive 0 {VCTRL}", "rtune vctrl_drive vctrl 10k", "ctune vctrl 0 10p",
+        f"vtune vctrl_drive 0 pwl(0 {first} {STEP_AT:.6g} {first} {STEP_AT + EDGE:.6g} {second})",
+        "rtune vctrl_drive vctrl 10k", "ctune vctrl 0 10p",
 
         # REFERENCE, RESET AND START
         f"vclock clock_drive 0 pulse(0 {vdd} 0 {ramp} {ramp} {period / 2 - EDGE:.6g} {period:.6g})",
         "rclock clock_drive clock 100", "cclock clock 0 5f",
-        f"vreset reset_drive 0 pwl(0 0 {RESET_ENDS:.6g} 0 {RESET_ENDS + EDGE:.6g} {vdd})",
+        # Reset falls after time 0, because Icarus sees no edge in an input that starts low, and without
+        # that edge the div side stays unknown when div never toggles
+        f"vreset reset_drive 0 pwl(0 {vdd} {RESET_AT:.6g} {vdd} {RESET_AT + EDGE:.6g} 0 {RESET_ENDS:.6g} 0 "
+        f"{RESET_ENDS + EDGE:.6g} {vdd})",
         "rreset reset_drive reset 1k", "creset reset 0 5f",
-        f"vstart start_drive 0 pwl(0 0 {START_AT:.6g} 0 {START_AT + EDGE:.6g} {vdd})",
+        f"vstart start_drive 0 pwl(0 0 {START_AT:.6g} 0 {START_AT + EDGE:.6g} {vdd} {STEP_AT:.6g} {vdd} "
+        f"{STEP_AT + EDGE:.6g} 0 {SECOND_AT:.6g} 0 {SECOND_AT + EDGE:.6g} {vdd})",
         "rstart start_drive start 1k", "cstart start 0 5f",
 
         # LOGIC
         # Ports in the order of the module's list, inputs first and code MSB first
-        "alogic_in [clock reset start div] [clock_d reset_d start_d div_d] to_logic",
+        f"alogic_in [clock reset start {'0' if held_low else 'div'}] [clock_d reset_d start_d div_d] to_logic",
         f".model to_logic adc_bridge in_low={vdd / 2:.4g} in_high={vdd / 2:.4g} rise_delay=1p fall_delay=1p",
         "alogic [clock_d reset_d start_d div_d] [b2_d b1_d b0_d done_d no_cover_d] bandsel",
         f'.model bandsel d_cosim simulation="ivlng" sim_args=["{logic}"]',
@@ -202,7 +238,7 @@ def deck(name, parameters, osdi, logic, vdd):
         f".model vco_model brisktank_vco {model}",
 
         # The phase node has no operating point, so the run starts from uic with the pins set by .ic
-        f".ic v(vctrl)={VCTRL} v(b2)=0 v(b1)=0 v(b0)=0",
+        f".ic v(vctrl)={first} v(b2)=0 v(b1)=0 v(b0)=0",
         ".control", f"pre_osdi {osdi}",
         "save " + " ".join(f"v({node})" for node in ("vctrl", "vctrl_drive", "b2", "b1", "b0", "b2_drive",
                                                        "b1_drive", "b0_drive", "done", "no_cover")),
@@ -212,10 +248,12 @@ def deck(name, parameters, osdi, logic, vdd):
     for node in STARTS:
         source = "vctrl_drive" if node == "vctrl" else f"{node}_drive"
         lines += [f"let {node}_start = v({node})[0]", f"let {node}_source = v({source})[0]"]
-    lines += [f"let {node}_end = v({node})[last]" for node in ENDS]
+    lines += [f"let {node}_end = v({node})[last]" for node in RESULTS]
     printed = [word for node in STARTS for word in (f"{node}_start", f"{node}_source")]
-    lines += ["print " + " ".join(printed + [f"{node}_end" for node in ENDS]),
-              f"meas tran done_at when v(done)={vdd / 2:.4g} rise=1",
+    lines += ["print " + " ".join(printed + [f"{node}_end" for node in RESULTS]),
+              *[f"meas tran {node}_between find v({node}) at={SECOND_AT:.6g}" for node in ("vctrl", *RESULTS)],
+              f"meas tran first_done when v(done)={vdd / 2:.4g} rise=1",
+              f"meas tran second_done when v(done)={vdd / 2:.4g} rise=2",
               ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -230,6 +268,12 @@ def level(volts, vdd):
     return None
 
 
+def read_search(values, moment, vdd):
+    bits = [level(values[f"{node}_{moment}"], vdd) for node in ("b2", "b1", "b0")]
+    code = None if None in bits else bits[0] * 4 + bits[1] * 2 + bits[2]
+    return code, level(values[f"no_cover_{moment}"], vdd)
+
+
 def read_log(name, log, vdd):
     """The outcome of one run from its ngspice log; a run that can't be trusted raises SimulationError."""
     mismatch = MISMATCH.search(log)
@@ -237,58 +281,77 @@ def read_log(name, log, vdd):
         raise rig.SimulationError(f"d_cosim warns of {mismatch[0]}, and the run would go on with every output at 0")
 
     # A done that never rose fails its measure, which ngspice reports as an error of its own
-    found = rig.ERRORS.search("\n".join(line for line in log.splitlines() if "done_at" not in line))
+    kept = [line for line in log.splitlines() if not any(measure in line for measure in DONE_MEASURES)]
+    found = rig.ERRORS.search("\n".join(kept))
     if found:
         raise rig.SimulationError(f"ngspice failed ({found[0].strip()})")
-    if not re.search(r"(?m)^\s*done_at\s*=", log):
+    if not re.search(r"(?m)^\s*first_done\s*=", log):
         raise rig.SimulationError(f"done never rose within {STOP * 1e6:.1f} us")
+    if not re.search(r"(?m)^\s*second_done\s*=", log):
+        raise rig.SimulationError(f"done rose once, and the second search never ended within {STOP * 1e6:.1f} us")
+    words = [word for node in STARTS for word in (f"{node}_start", f"{node}_source")]
+    words += [f"{node}_{moment}" for node in RESULTS for moment in ("between", "end")]
+    words += ["vctrl_between", *DONE_MEASURES]
     try:
-        values = {word: rig.printed(log, word) for node in STARTS for word in (f"{node}_start", f"{node}_source")}
-        values |= {f"{node}_end": rig.printed(log, f"{node}_end") for node in ENDS}
-        done_at = rig.printed(log, "done_at")
+        values = {word: rig.printed(log, word) for word in words}
     except MeasureError as error:
         raise rig.SimulationError(f"unreadable result ({error})") from None
-    strange = [name for name, value in values.items() if not math.isfinite(value)]
-    if strange or not math.isfinite(done_at):
-        raise rig.SimulationError(f"unreadable result ({', '.join(strange or ['done_at'])} not finite)")
+    strange = [word for word, value in values.items() if not math.isfinite(value)]
+    if strange:
+        raise rig.SimulationError(f"unreadable result ({', '.join(strange)} not finite)")
 
-    # START POINT
-    if abs(values["vctrl_start"] - VCTRL) > START_TOLERANCE:
-        raise rig.SimulationError(f"vctrl starts at {values['vctrl_start']:.6g} V, its source at {VCTRL} V")
+    # START POINT AND VCTRL STEP
+    if abs(values["vctrl_start"] - SEARCHES[0]) > PIN_TOLERANCE:
+        raise rig.SimulationError(f"vctrl starts at {values['vctrl_start']:.6g} V, its source at {SEARCHES[0]} V")
     for node in STARTS[1:]:
-        if abs(values[f"{node}_start"] - values[f"{node}_source"]) > START_TOLERANCE:
+        if abs(values[f"{node}_start"] - values[f"{node}_source"]) > PIN_TOLERANCE:
             raise rig.SimulationError(f"{node} starts at {values[f'{node}_start']:.6g} V, "
                                       f"its bridge at {values[f'{node}_source']:.6g} V")
+    if abs(values["vctrl_between"] - SEARCHES[1]) > PIN_TOLERANCE:
+        raise rig.SimulationError(f"vctrl is at {values['vctrl_between']:.6g} V when the second search starts, "
+                                  f"its source at {SEARCHES[1]} V")
 
-    bits = [level(values[f"{node}_end"], vdd) for node in ("b2", "b1", "b0")]
-    code = None if None in bits else bits[0] * 4 + bits[1] * 2 + bits[2]
+    # BOTH SEARCHES
+    if level(values["done_between"], vdd) != 1:
+        raise rig.SimulationError(f"done is at {values['done_between']:.4g} V when the second search starts")
     if level(values["done_end"], vdd) != 1:
         raise rig.SimulationError(f"done is at {values['done_end']:.4g} V when the run ends")
-    if not START_AT < done_at < STOP:
-        raise rig.SimulationError(f"done rose at {done_at:.6g} s, outside the search")
-    return Outcome(name, code, level(values["no_cover_end"], vdd), done_at)
+    first, second = values["first_done"], values["second_done"]
+    if not START_AT < first < STEP_AT:
+        raise rig.SimulationError(f"done first rose at {first:.6g} s, outside the first search")
+    if not SECOND_AT < second < STOP:
+        raise rig.SimulationError(f"done rose again at {second:.6g} s, outside the second search")
+    searches = (Search(*read_search(values, "between", vdd), first - START_AT),
+                Search(*read_search(values, "end", vdd), second - SECOND_AT))
+    return Outcome(name, searches)
 
 
 def judge(parameters, outcome):
-    """Checks made and failed for one case, and its report line."""
-    code, no_cover = expected(parameters)
-    allowed = accepted(parameters)
-    codes = sorted({pair[0] for pair in allowed})
-    text = (f"expected code {code}" + (f" (accepts {' or '.join(map(str, codes))})" if codes != [code] else "")
-            + f" no_cover {no_cover}")
+    """Checks made and failed for one case, and its report lines, one for each search."""
+    held_low = outcome.name in DIV_HELD_LOW
     if outcome.error:
-        return 2, 2, f"{outcome.name}: {text}, run failed: {outcome.error}"
+        return 2 * len(SEARCHES), 2 * len(SEARCHES), [f"{outcome.name}: run failed: {outcome.error}"]
 
-    code_passes = outcome.code in codes
-    if code_passes:
-        cover_passes = (outcome.code, outcome.no_cover) in allowed
-    else:
-        cover_passes = outcome.no_cover == no_cover
-    failures = (not code_passes) + (not cover_passes)
-    shown = "unknown" if outcome.code is None else outcome.code
-    shown_cover = "unknown" if outcome.no_cover is None else outcome.no_cover
-    return 2, failures, (f"{outcome.name}: code {shown} no_cover {shown_cover} done at {outcome.done_at * 1e6:.2f} us,"
-                         f" {text}: {'pass' if not failures else 'FAIL'}")
+    failures = 0
+    lines = []
+    for vctrl, result in zip(SEARCHES, outcome.searches):
+        code, no_cover = expected(parameters, vctrl, held_low)
+        allowed = accepted(parameters, vctrl, held_low)
+        codes = sorted({pair[0] for pair in allowed})
+        text = (f"expected code {code}" + (f" (accepts {' or '.join(map(str, codes))})" if codes != [code] else "")
+                + f" no_cover {no_cover}")
+        code_passes = result.code in codes
+        if code_passes:
+            cover_passes = (result.code, result.no_cover) in allowed
+        else:
+            cover_passes = result.no_cover == no_cover
+        failed = (not code_passes) + (not cover_passes)
+        failures += failed
+        shown = "unknown" if result.code is None else result.code
+        shown_cover = "unknown" if result.no_cover is None else result.no_cover
+        lines.append(f"{outcome.name} at {vctrl:.1f} V: code {shown} no_cover {shown_cover} "
+                     f"done {result.took * 1e6:.2f} us after start, {text}: {'pass' if not failed else 'FAIL'}")
+    return 2 * len(SEARCHES), failures, lines
 
 
 # RUN
@@ -297,7 +360,7 @@ def run_case(folder, name, parameters, osdi, logic, vdd):
     where = Path(folder) / name
     where.mkdir(parents=True, exist_ok=True)
     (where / ".spiceinit").write_text("set num_threads=1\nset norefvalue\n")
-    (where / "bandsel.sp").write_text(deck(name, parameters, osdi, logic, vdd))
+    (where / "bandsel.sp").write_text(deck(name, parameters, osdi, logic, vdd, name in DIV_HELD_LOW))
 
     # A run with mismatched pins may hang in the co-simulator, so it is stopped at the warning
     lines = []
@@ -344,12 +407,12 @@ def main(argv):
 
     checks = failures = 0
     for outcome in outcomes:
-        made, failed, line = judge(found[outcome.name], outcome)
+        made, failed, lines = judge(found[outcome.name], outcome)
         checks += made
         failures += failed
-        print(line)
+        print("\n".join(lines))
     errors = [outcome for outcome in outcomes if outcome.error]
-    finished = [outcome.done_at for outcome in outcomes if not outcome.error]
+    finished = [search.took for outcome in outcomes for search in outcome.searches]
     rig.report({"failures": failures, "checks": checks})
     if finished:
         rig.report({"longest_search_us": max(finished) * 1e6})

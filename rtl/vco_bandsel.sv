@@ -16,6 +16,7 @@ module vco_bandsel (
     localparam int WINDOW = 512;            // reference cycles a count
     localparam int SETTLE = 40;             // reference cycles from a code change to the window
     localparam int THRESHOLD = 1916;        // 2.395 GHz / 16 over the window
+    localparam int FLOOR = 1280;            // 1.6 GHz / 16 over the window, far under every code
     localparam int COUNT_BITS = 12;         // a window holds at most 4095 div edges (5.1 GHz of LO)
     localparam int TIMER_BITS = $clog2(WINDOW);
 
@@ -65,8 +66,7 @@ module vco_bandsel (
     logic [COUNT_BITS-1:0] gray_meta;
     logic [COUNT_BITS-1:0] gray_sync;
     logic [COUNT_BITS-1:0] count_now;
-    logic [2:0]            start_sync;
-    logic                  start_rise;
+    logic [1:0]            start_sync;
 
     always_ff @(posedge clk_ref or negedge ref_rst_n)
         if (!ref_rst_n) begin
@@ -76,30 +76,35 @@ module vco_bandsel (
         end else begin
             gray_meta  <= div_gray;
             gray_sync  <= gray_meta;
-            start_sync <= {start_sync[1:0], start};
+            start_sync <= {start_sync[0], start};
         end
 
     for (genvar index = 0; index < COUNT_BITS; index++) begin : gray_to_binary
         assign count_now[index] = ^gray_sync[COUNT_BITS-1:index];
     end
 
-    assign start_rise = start_sync[1] & ~start_sync[2];
-
     // SEARCH
     // Each trial applies the result plus the trial bit less one, waits SETTLE cycles and counts for WINDOW
     // cycles. A count above THRESHOLD means that code runs faster than 2.395 GHz, so the trial bit is added to
     // the result. When all three trials run too fast, code 7 is counted as well, and that count sets no_cover.
+    // A count under FLOOR can only come from a dead or missing LO, and it sets no_cover too.
     state_t                state;
     logic [TIMER_BITS-1:0] timer;
     logic [2:0]            trial_bit;     // zero while code 7 is counted
     logic [2:0]            result;
     logic [COUNT_BITS-1:0] first_count;
+    logic                  armed;         // start seen low in IDLE since the last search began
+    logic                  slow_seen;     // an earlier trial of this search counted under FLOOR
     logic [COUNT_BITS-1:0] counted;
     logic                  too_fast;
+    logic                  too_slow;
+    logic                  any_slow;
     logic [2:0]            next_result;
 
     assign counted     = count_now - first_count;
     assign too_fast    = counted > COUNT_BITS'(THRESHOLD);
+    assign too_slow    = counted < COUNT_BITS'(FLOOR);
+    assign any_slow    = slow_seen | too_slow;
     assign next_result = too_fast ? (result | trial_bit) : result;
 
     always_ff @(posedge clk_ref or negedge ref_rst_n)
@@ -109,18 +114,25 @@ module vco_bandsel (
             trial_bit   <= '0;
             result      <= '0;
             first_count <= '0;
+            armed       <= 1'b1;
+            slow_seen   <= 1'b0;
             code        <= '0;
             done        <= 1'b0;
             no_cover    <= 1'b0;
         end else begin
             case (state)
-                // A rising edge of start while a search runs is ignored
+                // A search needs start seen low here since the last one began, so a start still high from
+                // that search, or raised again while it ran, begins none
                 IDLE:
-                    if (start_rise) begin
+                    if (!start_sync[1])
+                        armed <= 1'b1;
+                    else if (armed) begin
                         state     <= SETTLING;
                         timer     <= TIMER_BITS'(SETTLE - 1);
                         trial_bit <= 3'b100;
                         result    <= '0;
+                        armed     <= 1'b0;
+                        slow_seen <= 1'b0;
                         code      <= 3'b011;
                         done      <= 1'b0;
                         no_cover  <= 1'b0;
@@ -138,19 +150,23 @@ module vco_bandsel (
                     if (timer != 0)
                         timer <= timer - 1'b1;
                     else if (trial_bit == 3'b000) begin
-                        state    <= IDLE;
-                        no_cover <= too_fast;
-                        done     <= 1'b1;
+                        state <= IDLE;
+                        done  <= 1'b1;
+                        if (too_fast || any_slow)
+                            no_cover <= 1'b1;
                     end else if (trial_bit == 3'b001 && next_result != 3'b111) begin
                         state  <= IDLE;
                         result <= next_result;
                         code   <= next_result;
                         done   <= 1'b1;
+                        if (any_slow)
+                            no_cover <= 1'b1;
                     end else begin
                         state     <= SETTLING;
                         timer     <= TIMER_BITS'(SETTLE - 1);
                         trial_bit <= trial_bit >> 1;
                         result    <= next_result;
+                        slow_seen <= any_slow;
                         code      <= next_result | ((trial_bit >> 1) - 1'b1);
                     end
 

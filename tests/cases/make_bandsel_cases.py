@@ -12,6 +12,8 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
 SHIFTS = {"vctrl_up": 0.2, "vctrl_down": -0.2}
 OVER_HZ = 3.5e6  # beyond the count error, under a compare at 2.400 GHz
 NEAR = 0.4  # of a count
+CLOSE = 0.15  # of a count, just beyond the compare's allowance under 2.395 GHz
+ONE_HALF = 1.5  # counts
 
 
 def placed():
@@ -20,9 +22,12 @@ def placed():
     threshold = bandsel.THRESHOLD_HZ
     return [
         ("near_under", "tt", 3, threshold - NEAR * count, f"code 3 at {NEAR} count under 2.395 GHz"),
+        ("close_under", "ss_cold", 2, threshold - CLOSE * count, f"code 2 at {CLOSE} count under 2.395 GHz"),
         ("near_over", "ss_hot", 1, threshold + NEAR * count, f"code 1 at {NEAR} count over 2.395 GHz"),
+        ("over_count", "tt", 4, threshold + ONE_HALF * count, f"code 4 at {ONE_HALF} counts over 2.395 GHz"),
         ("over_code2", "tt", 2, threshold + OVER_HZ, "code 2 at 3.5 MHz over 2.395 GHz"),
         ("over_code5", "ff_hot", 5, threshold + OVER_HZ, "code 5 at 3.5 MHz over 2.395 GHz"),
+        ("code0_covers", "ss_cold", 0, threshold - OVER_HZ, "code 0 at 3.5 MHz under 2.395 GHz"),
         ("code7_covers", "ff_hot", 7, threshold - OVER_HZ, "code 7 at 3.5 MHz under 2.395 GHz, every other over"),
         ("no_cover_near", "ff_hot", 7, threshold + OVER_HZ, "code 7 at 3.5 MHz over 2.395 GHz, so no code covers"),
         ("no_cover", "ff_hot", 7, 2.420e9, "code 7 at 2.420 GHz, so no code covers"),
@@ -30,24 +35,28 @@ def placed():
 
 
 def check(name, parameters, code, hertz):
-    """A placed case must test what its name says: near cases accept both codes, the others only one outcome."""
+    """A placed case must test what its name says at 0.2 V.
+
+    A code between BELOW counts under and ABOVE counts over 2.395 GHz accepts either neighbour, and every
+    other placement accepts one outcome.
+    """
     threshold = bandsel.THRESHOLD_HZ
     outcome = bandsel.expected(parameters)
     accepted = bandsel.accepted(parameters)
-    if abs(hertz - threshold) < bandsel.COUNT_HZ:
-        wanted = {(code, 0), (code + 1, 0)}
-    elif hertz > threshold and code == 7:
-        wanted = {(7, 1)}
-    elif hertz > threshold:
-        wanted = {(code + 1, 0)}
+    offset = (hertz - threshold) / bandsel.COUNT_HZ
+    over = {(7, 1)} if code == 7 else {(code + 1, 0)}
+    if -bandsel.BELOW < offset <= bandsel.ABOVE:
+        wanted = {(code, 0)} | over
+    elif offset > bandsel.ABOVE:
+        wanted = over
     else:
         wanted = {(code, 0)}
     if accepted != wanted or outcome not in wanted:
         sys.exit(f"{SCRIPT}: {name} gives {outcome} and accepts {sorted(accepted)}, not {sorted(wanted)}")
 
     # A compare at 2.400 GHz must get the over cases wrong
-    over = threshold + bandsel.COUNT_HZ < hertz <= bandsel.BAND_LOW_HZ
-    if over and bandsel.search(parameters, bandsel.BAND_LOW_HZ) in wanted:
+    band_edge = bandsel.search(parameters, bandsel.BAND_LOW_HZ)
+    if offset > bandsel.ABOVE and hertz <= bandsel.BAND_LOW_HZ and band_edge in wanted:
         sys.exit(f"{SCRIPT}: {name} would pass a compare at 2.400 GHz")
 
 
@@ -60,6 +69,8 @@ def main(folder=FOLDER):
         for suffix, volts in SHIFTS.items():
             written[f"{corner}_{suffix}"] = (bandsel.shift_vctrl(parameters, volts),
                                              f"from model_{corner}.txt with its tuning curve moved by {volts:+.1f} V")
+    for name in bandsel.DIV_HELD_LOW:
+        written[name] = (models["tt"], "from model_tt.txt as fitted, run with div held low at the logic")
     for name, corner, code, hertz, about in placed():
         parameters = bandsel.place_code(models[corner], code, hertz)
         check(name, parameters, code, hertz)

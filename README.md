@@ -142,6 +142,9 @@ It runs the search of `brisktank.band.search_code` MSB first.
 Each trial applies a code, waits for the bank to settle, and counts div (the LO divided by 16) over a window of the 40 MHz reference.
 A count above 1916, which is 2.395 GHz, means the trial code runs too fast, and the search moves to more capacitance.
 When all three trials run too fast, code 7 is counted as well, and no_cover is raised if it also lies above 2.395 GHz.
+no_cover is raised as well when any count of the search is under 1280 (1.6 GHz).
+A dead or missing LO counts nothing and would otherwise end the search at code 0 as if that code covered.
+The floor lies far under every real code, the lowest of which at 0.2 V is about 2.20 GHz (code 7 of the ss_hot case with its tuning curve moved by +0.2 V).
 
 div is counted in its own clock domain by a free-running 12-bit counter, which reaches the reference domain in Gray code through two flip-flops.
 The count is the difference of two samples taken exactly 512 reference cycles apart, so the synchroniser's latency cancels.
@@ -151,14 +154,21 @@ Reset is asserted at once and released in each domain through two flip-flops on 
 |---|---|---|
 | clk_ref | input | reference clock, 40 MHz |
 | rst_n | input | asynchronous reset, active low |
-| start | input | a search begins on its rising edge, seen through a two-stage synchroniser |
+| start | input | requests a search through a two-stage synchroniser, driven from reset on and held at each level for at least two clk_ref periods (50 ns) |
 | div | input | the LO divided by 16, up to about 182 MHz |
 | code[2:0] | output | band code to b2..b0: 0 after reset, the trial code during a search, the result when done |
-| done | output | low from the start of a search, high while code holds its result |
-| no_cover | output | high with done when code 7 still counts above 2.395 GHz |
+| done | output | falls on the third rising edge of clk_ref after start rises, and is high again while code holds its result |
+| no_cover | output | high with done when no code covers, because code 7 still counts above 2.395 GHz or a count fell under 1280 (1.6 GHz), as with a dead LO |
 
-A rising edge of start during a search is ignored.
-The start synchroniser resets to 0, so a start held high through reset begins a search as soon as reset is released.
+A search begins in idle when the synchronised start is high and the armed flag is set.
+The flag is set by reset and in idle whenever the synchronised start is low, and it is cleared when a search begins.
+A start held high through reset therefore begins one search when reset is released, and every later search needs start to be seen low in idle first.
+A start that rises during a search begins no search, except in the last clk_ref period before done rises, where the synchroniser still shows it low to the idle state, so that search begins two cycles after done rises.
+A start pulse shorter than one clk_ref period can fall between two edges and be missed.
+
+A controller raises start, waits for done to fall and then to rise, and reads code and no_cover.
+It must wait for the fall first, because done still holds the previous result for two clk_ref edges after start rises.
+It then drops start for at least 50 ns before the next search.
 
 | figure | value |
 |---|---|
@@ -167,10 +177,11 @@ The start synchroniser resets to 0, so a start held high through reset begins a 
 | window | 512 cycles, 12.8 µs |
 | one count | 1.25 MHz of LO |
 | compare | more than 1916 counts is over 2.395 GHz |
+| floor | fewer than 1280 counts in any trial sets no_cover |
 | settling wait | 40 cycles from a code change to the first sample, at least 37 of them (925 ns) before the window opens |
 | slowest bank plate | 0.47 Mohm pull-up into 0.2 pF, 94 ns, so the wait is 9.8 time constants |
 | trial | 552 cycles, 13.8 µs |
-| search | 41.4 µs, or 55.2 µs when code 7 is counted |
+| search | 41.45 µs from the rise of start to the rise of done, or 55.25 µs when code 7 is counted (bandsel_sim) |
 
 The count error must stay under the 5 MHz between the compare and 2.400 GHz.
 
@@ -188,18 +199,37 @@ A window of 256 cycles would make one count 2.5 MHz, and the total would then ex
 ### Testbenches of the logic
 
 bandsel_sim (`brisktank/bandsel.py`) runs the RTL in Icarus through ngspice's d_cosim around the Verilog-A model.
-The reference, reset and start are sources with 100 ps edges behind resistors, Vctrl is 0.2 V behind 10 kohm, and code drives b2..b0 through a bridge and 1 kohm.
+The reference, reset and start are sources with 100 ps edges behind resistors, Vctrl is a source behind 10 kohm and 10 pF, and code drives b2..b0 through a bridge and 1 kohm.
+Every run makes two searches without a reset between them.
+The first runs with Vctrl at 1.0 V.
+Then start falls and the Vctrl source steps to 0.2 V, and 1 µs later (ten time constants) start rises again for the second search, which gives the band code.
+In most cases the first search ends at a higher code than the second, and in 12 of them with no_cover, so a result or a no_cover left over from the first search fails the second.
+
 Each case is a parameter set of the model in `tests/cases/bandsel/`, written by `tests/cases/make_bandsel_cases.py`.
-The cases are the four fitted corners, each with its tuning curve moved by +0.2 V and -0.2 V, codes placed 0.4 count either side of 2.395 GHz, codes 3.5 MHz over it, code 7 covering alone, and two cases in which no code covers.
-A compare at 2.400 GHz would take the codes that lie 3.5 MHz over.
-The expected code comes from the case's parameters through `brisktank.tuning.frequency` and `brisktank.band.search_code`.
-Where a code lies within one count of 2.395 GHz, either neighbour passes if its frequency at 0.2 V is at most 2.400 GHz.
-Every case makes two checks, its code and its no_cover.
-A run fails the bench (non-zero exit) on d_cosim's warning of mismatched port counts, on any ngspice error, on a done that never rose, on a pin that does not start at its source, or on a result that can't be read.
+The 23 cases are:
+- the four fitted corners, each also with its tuning curve moved by +0.2 V and -0.2 V
+- codes placed 0.4 count either side of 2.395 GHz, 0.15 count under it, 1.5 counts over it, and 3.5 MHz over it (codes 2 and 5)
+- code 0 and code 7 placed 3.5 MHz under 2.395 GHz, with every other code over it for code 7
+- two cases in which no code covers
+- a dead LO, the tt model with the logic's div input held low at its bridge
+
+The expected outcome of each search comes from the case's parameters through `brisktank.tuning.frequency` and `brisktank.band.search_code` at that search's Vctrl, and a dead LO expects code 0 with no_cover.
+With the bench's exact reference a code at or under 2.395 GHz never counts above 1916, while a code up to one count over it may count 1916 and be taken.
+A result therefore passes only if it lies between the outcomes of an exact search with the compare at 2.395 GHz plus one count (1.25 MHz) and with the compare at 2.395 GHz less 0.1 count, which allows for the transient's own frequency error.
+No code over 2.39625 GHz can be taken.
+A compare at 1918 would take the code 1.5 counts over, and one at 1920 those 3.5 MHz over as well.
+A compare at 1913 or 1914 would turn down the codes 0.4 and 0.15 count under, and a compare of at least 1916 would do so whenever the window holds 1916 div edges.
+Every case makes four checks, the code and the no_cover of each search, so the bench makes 92.
+A run fails the bench (non-zero exit) on d_cosim's warning of mismatched port counts, on any ngspice error, on a done that does not rise once in each search, on a pin that does not start at its source, on a Vctrl more than 1 mV from 0.2 V when the second search starts, or on a result that can't be read.
 With a wrong co-simulator name ngspice printed that warning and then hung in two of three hand runs, so the bench stops ngspice as soon as the warning appears.
 The transient runs with a 1 ns tmax, so every half period of div holds at least two time points, and at most four runs go at once.
+`signoff sim` of bandsel_sim and bandsel_reset at tt on three cores, on the working tree above commit eff0d38, took 73 s and 3.4 core-minutes (117 s user and 86 s system time).
 
-bandsel_reset (`benches/bandsel_reset_tb.sv`) leaves start and div at X, asserts reset, and counts the output bits that are X or Z from then until 100 reference cycles after release.
+bandsel_reset (`benches/bandsel_reset_tb.sv`) drives start low from time 0 and leaves div at X until reset is released, after which div toggles at about 150 MHz.
+It counts the output bits that are X or Z from the assertion of reset until 100 reference cycles after release.
+The same testbench runs on the RTL and on the netlist that Yosys makes of it (`read_slang`, `synth -top vco_bandsel`, `dffunmap` and `write_verilog -noexpr`, simulated with Yosys's `simcells.v`), and unknown_outputs is the larger of the two counts.
+The netlist run catches a state register left out of reset, which the RTL run misses because there the unknown state falls into the default branch and recovers.
+The enable flip-flops are unmapped into multiplexers first, because the enable flip-flop of `simcells.v` holds its value on an unknown enable and would hide that.
 The planted fault `tests/faults/threshold_at_band_edge.patch` compares the count with 1920 (2.400 GHz).
 
 ### Place and route
