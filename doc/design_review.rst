@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit work, and a second reading of the plan and the specification found three more cases later (R and S).
 The landed first cut was then run at corners outside CI and its drawn-core plan was read again (H), and the work on the corners and the drawn core found more (C).
-The landed drawn core was then run and read again (D).
+The landed drawn core was then run and read again (D), and the band-select logic was read and run apart from its design work (L).
 Each finding below holds its failing case, its severity, what we changed, and the run or test that now covers it.
 Runs named "CI" are the ``signoff run`` of ``signoff/vco.toml`` and ``signoff/core.toml`` inside ``.ci/run`` on a clean clone of commit dfc1dfe (28.3 minutes), and for rows K2 and T1 to T7 those of commit 8f6bc94 (22.7 minutes), the first with the own row device_stress, and for rows D1 to D9 those of commit f98b2dc (15.8 minutes).
 No limit was eased for any of them.
@@ -318,3 +318,57 @@ Rows D2, D3, D6, D7 and D9 concern the documents and the figures of the drawn co
      - minor
      - The phase-noise note's table and its sentence on the terms were rewritten from the CI run of commit f98b2dc. The band-coverage note, "Layout moved the band" and C7 now give the starts, guards and margins of the corner record of commit 045e59e (least guard 5.08 MHz, 8.8 MHz at code 7 at ss MOS, 1.08 V, -40 C with fast passives).
      - No test; each figure names its record.
+
+Review of the band-select logic
+-------------------------------
+
+The first cut of ``rtl/vco_bandsel.sv`` and its two benches were read and run apart from their design work: directed Icarus benches, mutants of the RTL through the project's own bench, and the reset test on the Yosys netlist.
+The search itself, its count-error budget (13 frequencies, 11 div phases, 0 and ±100 ppm, never more than one count off) and the counter's wrap-around held.
+The rows below are the faults it showed, and the mutant counts are from the bench of the mended tree (92 checks).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With div held low the three trials count 0, and the logic ends with code 0, no_cover low and done high, so a dead LO reads as a good result. No bench case ended at code 0, while the corner record chooses code 0 at 10 crossings.
+     - moderate
+     - A trial that counts under 1280 (1.6 GHz of LO, far under every code) raises no_cover for that search. Cases ``dead_lo`` (div tied low at the logic's input) and ``code0_covers``.
+     - bandsel_sim in CI.
+   * - L2
+     - After a search ends, done stays high for two reference edges after start rises, so a controller that raises start and then waits for done reads the old result.
+     - moderate
+     - The README's port table says that done falls on the third clk_ref edge after start rises, and that a controller waits for the fall before the rise.
+     - No test.
+   * - L3
+     - A 15 ns start pulse between two reference edges begins no search, and the old result stays up.
+     - moderate
+     - The README gives start's least width, two clk_ref periods (50 ns) at each level, and says that start must be driven from reset.
+     - No test.
+   * - L4
+     - A start that rises 40 ns before done begins a new search right after done, so done is high for one cycle.
+     - minor
+     - A search begins only once start has been seen low in IDLE since the last search began (an armed flop that resets to 1), so a start held high through reset still begins one search.
+     - bandsel_sim in CI, whose runs drop start between two searches.
+   * - L5
+     - The bench ran one search per case from reset, so mutants that keep the last result or the last no_cover into a new search passed all 38 checks.
+     - moderate
+     - Each run makes a search at Vctrl 1.0 V, drops start, steps Vctrl to 0.2 V, and makes the checked search, four checks a case. The two mutants now fail 19 and 10 checks.
+     - bandsel_sim in CI; mutant runs on copies of the tree, not kept.
+   * - L6
+     - The bench accepted either neighbour of a code within one count of 2.395 GHz, so compares at 1913, 1914 and ``>=`` 1916 passed. With the bench's exact reference a code at or under 2.395 GHz must always be taken.
+     - moderate
+     - A result is accepted only if an exact search with its compare between 2.395 GHz less 0.1 count and 2.395 GHz plus one count gives it. Cases ``over_count`` (1.5 counts over) and ``close_under`` (0.15 count under). Each of those mutants now fails 2 checks, 1918 fails 2 and the planted fault (1920) fails 10.
+     - bandsel_sim and the planted fault ``threshold_at_band_edge`` in CI.
+   * - L7
+     - The reset test left start and div at X. In Icarus an unknown start never reached an output, so a logic whose state register had no reset still passed, and div never toggled, so the div side never left reset.
+     - moderate
+     - start is driven low, div toggles after reset, and the testbench runs on the RTL and on the Yosys netlist (with flops unmapped, so that an enable flop does not hide an unknown state); the figure is the larger count. The state-reset mutant gives 5 unknown outputs on the netlist.
+     - bandsel_reset in CI; ``tests/test_bandsel.py`` holds the state-reset and output-reset mutants.
+
+A settling wait of one cycle, and a count crossed in binary rather than Gray code, still pass the bench, because the model's plates have no settling and a zero-delay simulation shows no skew. The wait is set from the pull-up's resistance (README, band-select logic), and the flow bounds the Gray bus to one div period.
