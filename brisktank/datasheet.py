@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 COMMAND = "python3 -m brisktank.datasheet"
 TYPICAL = "tt"
 HEADER = ["row", "where", "value", "unit", "netlist"]
-NETLISTS = {"schematic": "schematic", "layout": "extracted"}
+NETLISTS = {"schematic": "schematic", "layout": "extracted", "configured": "logic"}  # configured: no netlist, RTL or flow
 BAND = (2.400, 2.4835)  # GHz
 OFFSETS = np.logspace(4, 7, 61)  # Hz, 10 kHz to 10 MHz
 OFFSET = 1e6  # Hz, where the pn bench prints its terms
@@ -856,7 +856,8 @@ Passives are the kit's resistor, MIM and HBT corners, worst case (wcs) or best c
 Every row of the specification is listed with its figures over the corners where it is judged.
 A source of schematic means that {listed(schematic)} are schematics with estimated wire loads around \
 {listed(extracted)}, which is extracted from its layout.
-Model marks a Leeson estimate or the Verilog-A model.
+Model marks a Leeson estimate or the Verilog-A model, and logic marks the band-select logic's rows, which run its RTL \
+or its flow and simulate no netlist of the oscillator.
 Typ is n/a where a row is not judged at tt, and for a mismatch row it is the mean of the samples at tt.
 Rows without figures are open, and are listed under open items.
 

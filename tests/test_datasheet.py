@@ -73,6 +73,14 @@ def test_source_label(config, values):
                        "startup": "schematic", "loop_gain": "extracted"}
 
 
+def test_logic_rows_have_no_netlist():
+    row = {"name": "bandsel_bench", "about": "Failed checks of the band-select bench"}
+    assert datasheet.source(row, [datasheet.Value("tt", None, "0", 0.0, "configured")]) == "logic"
+    with pytest.raises(DatasheetError, match="from netlists"):
+        datasheet.source(row, [datasheet.Value("tt", None, "0", 0.0, "configured"),
+                               datasheet.Value("ss_hot", None, "0", 0.0, "schematic")])
+
+
 def test_missing_corner_fails(config, values):
     with pytest.raises(DatasheetError, match="no figure at ss_hot"):
         datasheet.summary(config, "frequency", [value for value in values["frequency"] if value.corner != "ss_hot"])

@@ -26,9 +26,11 @@ The behavioural model in `model/vco.va` is fitted to the transistor runs at each
 
 ## Results
 
-Every figure below is from the `signoff run` of `signoff/vco.toml` inside `.ci/run` on a clean clone of commit f98b2dc with an empty HOME, whose table is left in `build/signoff/vco/spec/table.md`.
-That CI run took 15.8 minutes on 8 cores and 95 core-minutes of user time (`/usr/bin/time` around `.ci/run`), against 26.6 minutes and 162 core-minutes for commit ed204af in the review of the drawn core.
-A second clean-clone run on commit 05c902e, whose changes since are to documents and to the tools that `.ci/run` checks for, gave the same table in 12.6 minutes and 76 core-minutes.
+Every figure below is from the `signoff run` of `signoff/vco.toml` inside `.ci/run` on a clean clone of commit 09839d6 with an empty HOME, whose table is left in `build/signoff/vco/spec/table.md`.
+Both configurations ended SIGNOFF PASS.
+That CI run took 19.8 minutes on 8 cores and 96 core-minutes of user time (`/usr/bin/time` around `.ci/run`), with the band-select logic's three benches and its planted fault, against 15.8 minutes and 95 core-minutes for commit f98b2dc before the logic and 26.6 minutes and 162 core-minutes for commit ed204af in the review of the drawn core.
+The commits after 09839d6 change documents, the datasheet generator and its tests only.
+`doc/datasheet.md` and its plots were written by `make datasheet` from that run's folders.
 vco_core is simulated from its extracted layout in every bench, while vco_bias, vco_tailfilter and vco_buffer are still schematics with estimated wire loads, so signoff labels each row "met on the schematic".
 Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, slow passives, ibias 45 uA), ss_hot (1.08 V, 85 C, slow passives, ibias 45 uA) and ff_hot (1.32 V, 85 C, fast passives, ibias 55 uA).
 Every transistor row is met at all four corners, and the worst value over the corners that the row names is given.
@@ -36,7 +38,7 @@ Every transistor row is met at all four corners, and the worst value over the co
 | row | limit | worst | where | bench |
 |---|---|---|---|---|
 | frequency, nominal code 3, 0.6 V, typical | 2.400 to 2.4835 GHz | 2.4502 GHz | tt | osc |
-| frequency, nominal code 3, every corner | 2.25 to 2.65 GHz | 2.3994 GHz | ss_hot | osc |
+| frequency, nominal code 3, every corner | 2.25 to 2.65 GHz | 2.3996 GHz | ss_hot | osc |
 | frequency over mismatch, 10 samples | 2.400 to 2.4835 GHz | 2.4515 GHz | tt | osc |
 | tank amplitude over mismatch, 10 samples | at least 0.4 V | 0.652 V | tt | osc |
 | band low edge, Vctrl 0.2 V, chosen code | at most 2.400 GHz | 2.3878 GHz | ff_hot (code 5) | tune |
@@ -45,26 +47,35 @@ Every transistor row is met at all four corners, and the worst value over the co
 | tank amplitude over 0.2 to 1.0 V | at least 0.4 V | 0.467 V | ss_hot | tune |
 | buffer output into 30 fF per side | at least 0.2 V | 0.340 V | ss_hot | tune |
 | start-up to 90 %, from 1 mV | at most 100 ns (stretch 50 ns) | 9.31 ns | ss_cold | startup |
-| tail filter attenuation at 2f0 | at least 12 dB | 25.2 dB | ff_hot | filter |
+| tail filter attenuation at 2f0, worst of the eight codes | at least 12 dB | 25.07 dB | ff_hot | filter |
 | phase noise at 1 MHz, Leeson estimate (model) | at most -112 dBc/Hz (stretch -118) | -119.4 dBc/Hz | ss_hot | pn |
 | power, bias and buffer included | at most 7.5 mW | 5.55 mW | tt | startup |
 | Verilog-A model against transistors at 0.6 V (model) | at most 1 % | 0.162 % | ss_cold | model |
+| band-select bench around the model, failed checks | 0 | 0 of 92 | RTL | bandsel_sim |
+| band-select outputs unknown after reset, RTL and Yosys netlist | 0 | 0 | RTL | bandsel_reset |
+| band-select routing and DRC violations, stock OpenROAD flow | 0 | 0 | flow | bandsel_flow |
+| band-select setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 2.852 ns (slow), 0.109 ns (fast) | flow | bandsel_flow |
 
 The own rows hold as well: band guard at least 12.2 MHz (limit 5), device stress at most 1.41 V (limit 1.65, at ff_hot), loop gain at least 2.23 (limit 2, at ss_hot), tail shortfall after enable at most 3.3 % (limit 5, at ss_cold), tail headroom at least 95.8 mV (limit 80), tail drain spread at most 2.83 % (limit 5) and sink headroom at least 109.8 mV (limit 50).
 Both stretch rows are met.
 The phase-noise figure is the power sum of the Leeson term with f3 from the impulse sensitivity, the AM-to-PM term and the gate-feed term, and the pn bench prints each term and the pessimistic device-corner bound (-111.9 dBc/Hz at ss_hot).
 The AM-to-PM term takes the tail's noise from a .noise run of the whole bias block, 43.6 to 55.2 pA/√Hz at 1 MHz over the corners.
 The model row compares the model's frequency at 0.6 V, a point left out of its fit, with the transistors', and is met at every corner (0.028 to 0.162 %).
-Three planted faults are caught in the same run: the bypass entered in the wrong unit (tail filter row), the tail's gate put on the reference diode, which takes the gate filter out of the tail's noise path (phase-noise row, -107.4 dBc/Hz at ss_cold), and a pair gate on the wrong side of the drawn core (LVS of `signoff/core.toml`).
+The band-select search takes 41.45 µs, or 55.25 µs when code 7 is counted, and the flow's derate reads back as 5 %.
+Four planted faults are caught in the same run:
+- the bypass entered in the wrong unit (tail filter row, -4.56 dB at ff_hot);
+- the tail's gate put on the reference diode, which takes the gate filter out of the tail's noise path (phase-noise row, -107.35 dBc/Hz at ss_cold);
+- the logic's compare at 2.400 GHz in place of 2.395 GHz (band-select bench, 10 failed checks);
+- a pair gate on the wrong side of the drawn core (LVS of `signoff/core.toml`).
 
-`signoff run signoff/core.toml` in the same run ended SIGNOFF PASS on the drawn core: zero DRC errors, an LVS match, the planted layout fault caught, and f0 at code 3 from 2.3994 GHz (ss_hot) to 2.4817 GHz (ff_hot).
+`signoff run signoff/core.toml` in the same run ended SIGNOFF PASS on the drawn core: zero DRC errors, an LVS match of 66 devices and 9 ports, the planted layout fault caught, and f0 at code 3 from 2.3996 GHz (ss_hot) to 2.4816 GHz (ff_hot).
 The layout moved code 4 at tt down by 79 MHz, from 2.5181 GHz on the schematic to 2.4392 GHz extracted, so the fixed MIM was first trimmed from 20.85 um to 19.7 um square.
 The bank units were then made larger (9 x 9.9 um with an 18 um switch) so that slow MOS with fast passives finds a code, and with a 19.8 um fixed MIM the search picks code 3 at typical.
 doc/core_layout.rst describes the drawing and its wire resistance.
 
 Outside CI, `make corners` (doc/corners.rst, commit 045e59e, whose circuits are those of f98b2dc) finds every row met over the whole range, with a band guard of at least 5.08 MHz, at least 13.4 MHz over 2.4835 GHz at 1.0 V, Kvco at most 277.0 MHz/V and device stress at most 1.597 V against 1.65 V.
 Stress was over 1.65 V at 1.32 V and -40 C until that commit, which put the bank pull-ups on vbias and the tail at 68 times ibias (design notes, device stress).
-The band-select logic and `make datasheet` are not built, so their rows stand open in `signoff/pending`, beside the bank-unit cut budget of the drawn core (11.2 % against 10 % at ss_hot with high-corner cuts).
+Only the drawn core's own bank-unit cut budget stands open in `signoff/pending` (11.2 % against 10 % at ss_hot with high-corner cuts, from `make layout` and `make bank-unit-ohms`); it is a budget of the drawn core, not a row of the specification.
 
 ## Behavioural model
 
@@ -92,9 +103,11 @@ make typical
 ```
 
 `make typical` draws the core when `build/layout/vco_core.gds` is missing or older than its script, then runs the whole oscillator at typical and prints its frequency, tank and buffer amplitude and supply current.
+On a fresh clone of commit f98b2dc with an empty HOME it printed 2.45003 GHz, 0.680 V and 4.616 mA; the circuits have not changed since.
 `make test` is what CI runs: pytest, `make layout`, then `signoff run` of `signoff/vco.toml` and of `signoff/core.toml`.
+`make model datasheet` fits the model at the four CI corners, then runs `signoff run` of both configurations where their tables are missing and writes `doc/datasheet.md` with its plots (matplotlib is installed from PyPI if missing).
 
-The project needs ngspice 45, Magic, KLayout's Python module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool.
+The project needs ngspice 45 with its d_cosim code model and ivlng.vpi, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Magic, KLayout and its Python module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool.
 Only the last line of `signoff run`, SIGNOFF PASS, is signed off; SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, which CI prints.
 
 | target | what it does |
