@@ -5,7 +5,7 @@ The plan was reviewed before any circuit work, and a second reading of the plan 
 The landed first cut was then run at corners outside CI and its drawn-core plan was read again (H), and the work on the corners and the drawn core found more (C).
 The landed drawn core was then run and read again (D), and the band-select logic was read and run apart from its design work (L).
 Each finding below holds its failing case, its severity, what we changed, and the run or test that now covers it.
-Runs named "CI" are the ``signoff run`` of ``signoff/vco.toml`` and ``signoff/core.toml`` inside ``.ci/run`` on a clean clone of commit dfc1dfe (28.3 minutes), and for rows K2 and T1 to T7 those of commit 8f6bc94 (22.7 minutes), the first with the own row device_stress, and for rows D1 to D9 those of commit f98b2dc (15.8 minutes).
+Runs named "CI" are the ``signoff run`` of ``signoff/vco.toml`` and ``signoff/core.toml`` inside ``.ci/run`` on a clean clone of commit dfc1dfe (28.3 minutes), and for rows K2 and T1 to T7 those of commit 8f6bc94 (22.7 minutes), the first with the own row device_stress, for rows D1, D4, D5 and D8 those of commit f98b2dc (15.8 minutes), and for rows D2, D3, D6, D7, D9 and L1 to L7 those of commit 09839d6 (19.8 minutes, both configurations SIGNOFF PASS).
 No limit was eased for any of them.
 
 .. list-table::
@@ -307,7 +307,7 @@ Rows D2, D3, D6, D7 and D9 concern the documents and the figures of the drawn co
      - The filter bench runs band code 3 at every corner, while the rows hold at the chosen code.
      - minor
      - The filter deck runs its .ac at all eight codes, each after a checked operating point, and prints the least attenuation, which covers the chosen code without a band search. At tt the codes give 26.61 dB (code 0) to 26.41 dB (code 7).
-     - filter bench at every corner in CI; the planted fault ``bypass_in_wrong_unit``.
+     - filter bench at every corner in CI (worst 25.07 dB at ff_hot in the CI run of commit 09839d6); the planted fault ``bypass_in_wrong_unit``.
    * - D8
      - The AM-to-PM term took the tail's noise from a replica with an ideal gate source, so the gate filter resistor's noise was missing. The whole bias block then showed far more: 95 pA/√Hz at ss_cold against the replica's 49, mostly from the leg that biases the cascode, and the row's figure fell to -116.8 dBc/Hz, under the stretch row.
      - moderate
@@ -339,7 +339,7 @@ The rows below are the faults it showed, and the mutant counts are from the benc
      - With div held low the three trials count 0, and the logic ends with code 0, no_cover low and done high, so a dead LO reads as a good result. No bench case ended at code 0, while the corner record chooses code 0 at 10 crossings.
      - moderate
      - A trial that counts under 1280 (1.6 GHz of LO, far under every code) raises no_cover for that search. Cases ``dead_lo`` (div tied low at the logic's input) and ``code0_covers``.
-     - bandsel_sim in CI.
+     - bandsel_sim in CI (0 of 92 checks failed).
    * - L2
      - After a search ends, done stays high for two reference edges after start rises, so a controller that raises start and then waits for done reads the old result.
      - moderate
@@ -364,11 +364,11 @@ The rows below are the faults it showed, and the mutant counts are from the benc
      - The bench accepted either neighbour of a code within one count of 2.395 GHz, so compares at 1913, 1914 and ``>=`` 1916 passed. With the bench's exact reference a code at or under 2.395 GHz must always be taken.
      - moderate
      - A result is accepted only if an exact search with its compare between 2.395 GHz less 0.1 count and 2.395 GHz plus one count gives it. Cases ``over_count`` (1.5 counts over) and ``close_under`` (0.15 count under). Each of those mutants now fails 2 checks, 1918 fails 2 and the planted fault (1920) fails 10.
-     - bandsel_sim and the planted fault ``threshold_at_band_edge`` in CI.
+     - bandsel_sim and the planted fault ``threshold_at_band_edge`` in CI (10 failed checks with the fault).
    * - L7
      - The reset test left start and div at X. In Icarus an unknown start never reached an output, so a logic whose state register had no reset still passed, and div never toggled, so the div side never left reset.
      - moderate
      - start is driven low, div toggles after reset, and the testbench runs on the RTL and on the Yosys netlist (with flops unmapped, so that an enable flop does not hide an unknown state); the figure is the larger count. The state-reset mutant gives 5 unknown outputs on the netlist.
-     - bandsel_reset in CI; ``tests/test_bandsel.py`` holds the state-reset and output-reset mutants.
+     - bandsel_reset in CI (0 unknown outputs on the RTL and on the netlist); ``tests/test_bandsel.py`` holds the state-reset and output-reset mutants.
 
 A settling wait of one cycle, and a count crossed in binary rather than Gray code, still pass the bench, because the model's plates have no settling and a zero-delay simulation shows no skew. The wait is set from the pull-up's resistance (README, band-select logic), and the flow bounds the Gray bus to one div period.
