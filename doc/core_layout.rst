@@ -77,7 +77,7 @@ At L of 0.42 um and above the MOS generator draws Metal2 strips that come within
 Extracted core
 --------------
 
-``signoff run signoff/core.toml`` in the CI run of commit dfc1dfe ended SIGNOFF PASS: zero DRC errors, an LVS match of 66 devices and 9 ports, the planted fault ``pair_gate_wrong_side`` caught by LVS, and core_function met at every corner.
+``signoff run signoff/core.toml`` in the CI run of commit 09839d6 ended SIGNOFF PASS: zero DRC errors, an LVS match of 66 devices and 9 ports, the planted fault ``pair_gate_wrong_side`` caught by LVS, and core_function met at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -85,13 +85,13 @@ Extracted core
    * - Corner
      - f0 at code 3, Vctrl 0.6 V (GHz)
    * - tt
-     - 2.4435
+     - 2.4500
    * - ss_cold
-     - 2.4103
+     - 2.4197
    * - ss_hot
-     - 2.3986
+     - 2.3996
    * - ff_hot
-     - 2.4746
+     - 2.4816
 
 ``make extract`` prints the extracted wiring capacitance on tankp, tankn and common, summed over every pair of nets, with its largest parts (``layout/extracted_caps.py``).
 On the tree of this note it gives 158.5 fF on tankp, 159.3 fF on tankn and 119.8 fF on common.
@@ -171,4 +171,4 @@ The wider wiring adds capacitance on the plate nodes, which raises each unit's o
 In ``signoff run signoff/core.toml --only drc,lvs,pex`` on commit 9847ff3, xp and xn each carry about 25.7 fF of extracted wiring capacitance, 12.2 fF of it between xp and xn, where the 16 um switch had about 24.5 fF and 11.0 fF and the first wiring about 17.3 fF and 7.4 fF.
 Of the increase, about 2 fF on each node is the Metal4 over the switch, which lies under the bit lines, and the rest comes from the fingers, plates and columns.
 We kept that Metal4, because without it the Metal3 would add about 0.3 ohm to the branch.
-The corner frequencies under Extracted core are from the CI run of commit dfc1dfe, with this wiring and the 18 um switch.
+The corner frequencies under Extracted core are from the CI run of commit 09839d6, with this wiring and the 18 um switch.

@@ -391,3 +391,16 @@ The planted fault of the phase-noise row
 A gate filter resistor two decades short (4 um for 400 um, about 2.2 kohm) left the row at -112.16 dBc/Hz at ss_cold in an exploratory copy of the tree, just inside the limit, so it can't serve as the fault.
 The planted fault puts the tail's gate on ibias, the gate net of the reference line it copies, which takes the gate filter out of the tail's noise path.
 CI's fault check of commit f98b2dc caught it at ss_cold with -107.4 dBc/Hz.
+
+Band-select logic read a dead LO as a good result
+-------------------------------------------------
+The first cut of ``rtl/vco_bandsel.sv`` compared each count with 1916 only, so with div held low every trial counted 0, the search ended at code 0 with no_cover low, and a controller would have taken that code.
+A count under 1280 (1.6 GHz of LO, far under every code at 0.2 V) now raises no_cover for the search.
+The same reading found that a start rising just before done began a new search at once, so a search now needs start seen low in IDLE first, and that the bench could not see a result or a no_cover kept from an earlier search, so every bench run makes two searches, at Vctrl 1.0 V and then at 0.2 V.
+The reset test left start at X, which Icarus never lets reach an output, so it now drives start low, toggles div and runs on the Yosys netlist as well.
+The design review lists each case (L1 to L7), and the CI run of commit 09839d6 gave 0 failed checks of 92 and 0 unknown outputs.
+
+The filter deck read vdd after an .ac
+-------------------------------------
+The first loop of the filter deck over the eight codes set each band pin from vdd, and after the first .ac vdd named the supply node's small-signal vector, which is 0, so codes 1 to 7 ran as code 0 and all printed 26.61 dB at tt.
+The deck now keeps the supply in a variable before the loop, and at tt the codes print 26.61 dB (code 0) down to 26.41 dB (code 7), with code 3 at 26.53 dB as before.
