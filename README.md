@@ -106,6 +106,7 @@ make typical
 On a fresh clone of commit f98b2dc with an empty HOME it printed 2.45003 GHz, 0.680 V and 4.616 mA; the circuits have not changed since.
 `make test` is what CI runs: pytest, `make layout`, then `signoff run` of `signoff/vco.toml` and of `signoff/core.toml`.
 `make model datasheet` fits the model at the four CI corners, then runs `signoff run` of both configurations where their tables are missing and writes `doc/datasheet.md` with its plots (matplotlib is installed from PyPI if missing).
+On a fresh clone of commit 3c403d5 with an empty HOME it took 21.2 minutes and 103 core-minutes with `JOBS=4`, both runs ended SIGNOFF PASS, the fitted parameters in `tests/cases` came out the same as those committed, and the datasheet differed from the committed one only in the commit it names.
 
 The project needs ngspice 45 with its d_cosim code model and ivlng.vpi, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Magic, KLayout and its Python module, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool.
 Only the last line of `signoff run`, SIGNOFF PASS, is signed off; SIGNOFF OPEN means that every failure is on the list in `signoff/pending`, which CI prints.
