@@ -28,7 +28,6 @@ deps:
 cases:
 	$(PYTHON) tests/cases/make_cases.py
 	$(PYTHON) tests/cases/make_layout_cases.py
-	$(PYTHON) tests/cases/make_datasheet_cases.py
 	$(PYTHON) tests/cases/make_bandsel_cases.py
 
 # SWEEPS OUTSIDE CI

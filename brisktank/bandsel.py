@@ -391,11 +391,7 @@ def jobs():
 
 
 def main(argv):
-    if len(argv) > 1:
-        folder = Path(argv[1])
-        folder.mkdir(parents=True, exist_ok=True)
-    else:
-        folder = rig.folder()
+    folder = rig.work_folder(argv)
     vdd = float(os.environ.get("SIGNOFF_VDD", VDD))
     folder = folder.resolve()
     found = cases()

@@ -83,11 +83,7 @@ def run(folder):
 
 
 def main(argv):
-    if len(argv) > 1:
-        folder = Path(argv[1])
-        folder.mkdir(parents=True, exist_ok=True)
-    else:
-        folder = rig.folder()
+    folder = rig.work_folder(argv)
     found = run(folder)
     rig.report({"unknown_outputs_rtl": found["rtl"], "unknown_outputs_netlist": found["netlist"],
                 "unknown_outputs": max(found.values())})

@@ -44,6 +44,15 @@ def folder():
     return path
 
 
+def work_folder(argv):
+    """The folder named on the command line, made if need be, or signoff's run folder."""
+    if len(argv) > 1:
+        path = Path(argv[1])
+        path.mkdir(parents=True, exist_ok=True)
+        return path
+    return folder()
+
+
 def flat_top():
     """The body of the top cell with its ports on bench nodes, so that every inner net is a top-level node."""
     text = TOP.read_text()

@@ -18,7 +18,7 @@ The pair, both varactor sections, the coupling MIMs, the gate feeds, the bank pl
 A few parts are not.
 The bank's pull-downs sit left of the axis beside the tie column and its pull-ups right of it in their NWell, and each unit's switch wiring and the fixed MIMs' bars are turned half a turn rather than mirrored, which gives both sides the same shapes and cut counts.
 XCd and the section-B divider sit at the upper left and the right edge.
-``layout/core_figures.py`` also prints the area of the GDS XOR its image mirrored about the tile's centre line, for each layer, in ``make layout``. On the tree of this note it leaves 328 um² of Activ, 4213 um² of Metal5, 3200 um² of MIM and 3438 um² of TopMetal1, half of each on either side of the axis, and none of TopMetal2. The MIM part is XCd alone, most of the metal part is XCd and the fixed-MIM bars, and the Activ part is the bank's pull devices and their ties.
+``layout/core_figures.py`` also prints the area of the GDS XOR its image mirrored about the tile's centre line, for each layer, in ``make layout``. In the CI run of commit 09839d6 it leaves 328 um² of Activ, 4213 um² of Metal5, 3200 um² of MIM and 3438 um² of TopMetal1, half of each on either side of the axis, and none of TopMetal2. The MIM part is XCd alone, most of the metal part is XCd and the fixed-MIM bars, and the Activ part is the bank's pull devices and their ties.
 
 .. list-table::
    :header-rows: 1
@@ -94,7 +94,7 @@ Extracted core
      - 2.4816
 
 ``make extract`` prints the extracted wiring capacitance on tankp, tankn and common, summed over every pair of nets, with its largest parts (``layout/extracted_caps.py``).
-On the tree of this note it gives 158.5 fF on tankp, 159.3 fF on tankn and 119.8 fF on common.
+``make extract`` on commit d046b99 gives 158.5 fF on tankp, 159.3 fF on tankn and 119.8 fF on common.
 Of these, 34.7 fF lies between tankp and tankn, 56.8 fF and 56.3 fF between each tank and common (mostly finger to finger inside the pair) and 33.3 fF and 35.8 fF from each tank to vss.
 This replaces the schematic's estimated 12 fF a side, and it moved code 4 at tt from 2.5181 GHz on the schematic to 2.4392 GHz.
 The fixed MIM plates were trimmed from 20.85 um to 19.7 um square so that the band search still picked code 4 at typical.
@@ -129,7 +129,7 @@ The cut resistances are the kit's Magic extraction values.
 
 The Vmim cuts between TopMetal1 and the MIM have no value there, and a plate has hundreds of them, so they are counted but left out.
 Metal is not counted by any committed run either.
-The figures below are from ``make layout`` on the tree of this note, whose drawing last changed in commit 65eabe3.
+The figures below are those that ``make layout`` printed in the CI run of commit 09839d6, whose drawing last changed in commit 65eabe3.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +155,7 @@ An earlier version of this note gave 50 and 114 cuts for the fixed MIM, from an 
 The fixed-MIM path keeps most of its 0.5 ohm budget for the TopMetal1 bar, whose metal is not counted here.
 
 The bank unit's switch is 18 um wide in four 4.5 um fingers, with three source and drain strips on xp and two on xn.
-Its on-resistance, from a single-device operating point with the gate at vdd and 10 mV across it (``make bank-unit-ohms``, ``benches/bank_unit_ohms.sp``), is 35.0 ohm at tt, 40.6 ohm at ss_cold, 48.5 ohm at ss_hot and 35.7 ohm at ff_hot.
+Its on-resistance, from a single-device operating point with the gate at vdd and 10 mV across it (``make bank-unit-ohms`` on commit d046b99, ``benches/bank_unit_ohms.sp``, schematic device), is 35.0 ohm at tt, 40.6 ohm at ss_cold, 48.5 ohm at ss_hot and 35.7 ohm at ff_hot.
 The contacts and vias between the plates and the channel then take 8.3 % of the switch at typical, within the 10 % budget.
 With high-corner cut resistances they take 11.2 % of the switch at ss_hot, so the budget is missed when the high cut values and the slow switch are taken together, and the case is listed in signoff/pending.
 The 16 um switch of the earlier drawing missed it in the same way (6.02 ohm against 55.0 ohm, 10.9 %, from an uncommitted deck of the same kind).

@@ -160,7 +160,7 @@ The extracted netlist holds every transistor finger as a device of its own (abou
 An exploratory run of the tt osc deck over 30 ns, with the extracted fingers merged back into multi-finger devices by a scratch script and every wiring capacitance kept, put f0 59 MHz higher (2.4993 against 2.4404 GHz), and an earlier version of this note took that as a sign that the band might sit two codes higher.
 That run did not record which pre_layout the merged devices took.
 
-``make pair-cgg`` runs ``benches/pair_cgg.sp``, one pair half (80 um / 0.2 um, 16 fingers) at tt with Vgs 0.54 V and Vds 1.2 V, and takes Cgg from the gate's AC current at 1 GHz.
+``make pair-cgg`` on commit d046b99 runs ``benches/pair_cgg.sp``, one pair half (80 um / 0.2 um, 16 fingers) at tt with Vgs 0.54 V and Vds 1.2 V, and takes Cgg from the gate's AC current at 1 GHz.
 
 .. list-table::
    :header-rows: 1
@@ -222,7 +222,7 @@ Section A is worst at the chosen code and 0.2 V, not at code 3 and 0.6 V, so the
 
 We made two changes.
 
-- The pull-ups of the bank plates go to vbias (0.68 vdd) in place of vdd, with their bodies still on vdd. An off plate then swings about vbias, so its peak stays near 1.3 V, and its trough stays above 0 V, so the switch junctions stay reverse biased. The drawn core takes vbias to the pull-up sources on a Metal2 column (drawn-core note). An exploratory .op of one pull-up with its source on vbias and 10 mV across it gave 0.18 to 0.47 Mohm over the corners, about what it was on vdd, so a plate that turns off settles in well under a microsecond. ``make bank-unit-ohms`` now makes the same operating point at the CI corners and gives 0.25 to 0.47 Mohm (0.47 Mohm at ss_hot).
+- The pull-ups of the bank plates go to vbias (0.68 vdd) in place of vdd, with their bodies still on vdd. An off plate then swings about vbias, so its peak stays near 1.3 V, and its trough stays above 0 V, so the switch junctions stay reverse biased. The drawn core takes vbias to the pull-up sources on a Metal2 column (drawn-core note). An exploratory .op of one pull-up with its source on vbias and 10 mV across it gave 0.18 to 0.47 Mohm over the corners, about what it was on vdd, so a plate that turns off settles in well under a microsecond. ``make bank-unit-ohms`` on commit d046b99 makes the same operating point at the CI corners and gives 0.25 to 0.47 Mohm (0.47 Mohm at ss_hot).
 - The tail mirror is 68 times ibias in place of 80, 3.4 mA at 50 uA. In the tune deck above with ibias scaled to 85 %, which gives the same tail current but also scales the buffer and cascode legs, the tank fell to 0.967 V and section A's stress to 1.617 V, and at 80 % to 0.915 V and 1.588 V.
 
 The tune bench now prints stress_v, the largest gate-to-channel voltage over its nine runs: both varactor sections against vctrl, the pair's gate against its source and drain, and every bank plate against the bit on its switch and pull-device gates.

@@ -302,7 +302,7 @@ Rows D2, D3, D6, D7 and D9 concern the documents and the figures of the drawn co
      - A design note says the band may sit two codes higher, from a run with the extracted fingers merged back with pre_layout=0, while the extracted fingers agree with the kit's schematic form.
      - moderate
      - ``benches/pair_cgg.sp`` (``make pair-cgg``) compares one pair half in four forms: 135.4 fF as one schematic instance, 135.0 fF as the extracted fingers with pre_layout=0, 165.4 fF as the fingers with pre_layout=1 and 105.1 fF as one merged instance with pre_layout=0 (tt, Vgs 0.54 V, Vds 1.2 V). The note "Layout moved the band" now says that the extracted fingers are the right form and that the band does not sit higher.
-     - ``make pair-cgg``, run by hand, not in CI.
+     - ``make pair-cgg`` on commit d046b99, run by hand, not in CI.
    * - D7
      - The filter bench runs band code 3 at every corner, while the rows hold at the chosen code.
      - minor

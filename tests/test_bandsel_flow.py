@@ -9,23 +9,23 @@ import make_flow_cases
 from brisktank.bandsel_flow import FlowError, density_rules, derate_pct, gds_markers, route_violations, worst_slacks
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases" / "flow"
 
 
-def test_committed_cases_match_generator(tmp_path):
-    names = make_flow_cases.write_cases(tmp_path)
-    assert names == sorted(path.name for path in CASES.iterdir())
-    for name in names:
-        assert (tmp_path / name).read_text() == (CASES / name).read_text(), name
+# The report cases mimic the flow's own output files, so they are written afresh for each session, never committed
+@pytest.fixture(scope="module")
+def cases(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("flow_cases")
+    make_flow_cases.write_cases(folder)
+    return folder
 
 
 # DETAILED ROUTING
-def test_clean_routing_counts_zero():
-    assert route_violations(CASES / "route_clean.rpt", CASES / "route_clean.json") == 0
+def test_clean_routing_counts_zero(cases):
+    assert route_violations(cases / "route_clean.rpt", cases / "route_clean.json") == 0
 
 
-def test_each_violation_block_counts_once():
-    assert route_violations(CASES / "route_three.rpt", CASES / "route_three.json") == 3
+def test_each_violation_block_counts_once(cases):
+    assert route_violations(cases / "route_three.rpt", cases / "route_three.json") == 3
 
 
 @pytest.mark.parametrize("report, metrics", [
@@ -36,34 +36,34 @@ def test_each_violation_block_counts_once():
     ("route_three.rpt", "route_no_count.json"),
     ("route_three.rpt", "route_three.rpt"),
 ])
-def test_routing_report_that_cannot_be_read_fails(report, metrics):
+def test_routing_report_that_cannot_be_read_fails(report, metrics, cases):
     with pytest.raises(FlowError):
-        route_violations(CASES / report, CASES / metrics)
+        route_violations(cases / report, cases / metrics)
 
 
 # GDS DRC
-def test_markers_count_by_rule_with_multiplicity():
-    assert gds_markers(CASES / "drc_markers.lyrdb") == {"M1.b": 3, "M2.a": 1, "AFil.g/g1": 1}
+def test_markers_count_by_rule_with_multiplicity(cases):
+    assert gds_markers(cases / "drc_markers.lyrdb") == {"M1.b": 3, "M2.a": 1, "AFil.g/g1": 1}
 
 
-def test_clean_database_has_no_markers():
-    assert gds_markers(CASES / "drc_clean.lyrdb") == {}
+def test_clean_database_has_no_markers(cases):
+    assert gds_markers(cases / "drc_clean.lyrdb") == {}
 
 
 @pytest.mark.parametrize("name", ["drc_truncated.lyrdb", "drc_no_items.lyrdb", "drc_missing.lyrdb", "route_three.rpt"])
-def test_drc_database_that_cannot_be_read_fails(name):
+def test_drc_database_that_cannot_be_read_fails(name, cases):
     with pytest.raises(FlowError):
-        gds_markers(CASES / name)
+        gds_markers(cases / name)
 
 
-def test_density_rules_are_those_under_the_switch():
-    assert density_rules(CASES / "deck_density.lydrc") == {"AFil.g/g1", "M1.j/k"}
+def test_density_rules_are_those_under_the_switch(cases):
+    assert density_rules(cases / "deck_density.lydrc") == {"AFil.g/g1", "M1.j/k"}
 
 
 @pytest.mark.parametrize("name", ["deck_no_density.lydrc", "deck_missing.lydrc"])
-def test_deck_without_density_rules_fails(name):
+def test_deck_without_density_rules_fails(name, cases):
     with pytest.raises(FlowError):
-        density_rules(CASES / name)
+        density_rules(cases / name)
 
 
 def test_stock_deck_names_its_density_rules():
@@ -74,34 +74,34 @@ def test_stock_deck_names_its_density_rules():
 
 
 # TIMING
-def test_slacks_keep_their_sides():
-    assert worst_slacks((CASES / "sta_met.log").read_text()) == (2.8774, 0.2641)
+def test_slacks_keep_their_sides(cases):
+    assert worst_slacks((cases / "sta_met.log").read_text()) == (2.8774, 0.2641)
 
 
-def test_negative_slacks_keep_their_sign():
-    assert worst_slacks((CASES / "sta_failing.log").read_text()) == (-0.4210, -0.0315)
+def test_negative_slacks_keep_their_sign(cases):
+    assert worst_slacks((cases / "sta_failing.log").read_text()) == (-0.4210, -0.0315)
 
 
 @pytest.mark.parametrize("name", ["sta_untimed.log", "sta_no_hold.log", "sta_twice.log", "derate_written.sdc"])
-def test_timing_log_that_cannot_be_read_fails(name):
+def test_timing_log_that_cannot_be_read_fails(name, cases):
     with pytest.raises(FlowError):
-        worst_slacks((CASES / name).read_text())
+        worst_slacks((cases / name).read_text())
 
 
 # DERATES
-def test_derate_as_written_by_the_timer():
-    assert derate_pct((CASES / "derate_written.sdc").read_text()) == pytest.approx(5.0, abs=1e-9)
+def test_derate_as_written_by_the_timer(cases):
+    assert derate_pct((cases / "derate_written.sdc").read_text()) == pytest.approx(5.0, abs=1e-9)
 
 
-def test_derate_given_by_delay_type():
-    assert derate_pct((CASES / "derate_by_type.sdc").read_text()) == pytest.approx(7.0, abs=1e-9)
+def test_derate_given_by_delay_type(cases):
+    assert derate_pct((cases / "derate_by_type.sdc").read_text()) == pytest.approx(7.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("name", ["derate_cells_only.sdc", "derate_data_only.sdc", "derate_lopsided.sdc",
                                   "derate_swapped.sdc", "derate_none.sdc", "derate_on_cell.sdc"])
-def test_derate_that_is_not_one_symmetric_derate_fails(name):
+def test_derate_that_is_not_one_symmetric_derate_fails(name, cases):
     with pytest.raises(FlowError):
-        derate_pct((CASES / name).read_text())
+        derate_pct((cases / name).read_text())
 
 
 # COMMAND

@@ -10,7 +10,16 @@ from brisktank import datasheet
 from brisktank.datasheet import DatasheetError
 
 ROOT = Path(__file__).resolve().parent.parent
-FOLDER = ROOT / "tests" / "cases" / "datasheet"
+FOLDER = None  # set by written_cases
+
+
+# The cases mimic signoff's run folders, so they are written afresh for each session, never committed
+@pytest.fixture(scope="module", autouse=True)
+def written_cases(tmp_path_factory):
+    global FOLDER
+    FOLDER = tmp_path_factory.mktemp("datasheet_cases")
+    cases.write_cases(FOLDER)
+    return FOLDER
 
 
 @pytest.fixture
@@ -21,14 +30,6 @@ def config():
 @pytest.fixture
 def values(config):
     return datasheet.read_values(FOLDER / "values.csv", config)
-
-
-def test_committed_cases_match_generator(tmp_path):
-    names = cases.write_cases(tmp_path)
-    committed = sorted(str(path.relative_to(FOLDER)) for path in FOLDER.rglob("*") if path.is_file())
-    assert names == committed
-    for name in names:
-        assert (tmp_path / name).read_text() == (FOLDER / name).read_text(), name
 
 
 # CONFIGURATION AND VALUES

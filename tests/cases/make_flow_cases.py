@@ -1,7 +1,7 @@
 import json
+import sys
 from pathlib import Path
 
-FOLDER = Path(__file__).parent / "flow"
 NOTE = "written by tests/cases/make_flow_cases.py"
 
 
@@ -145,7 +145,7 @@ def all_cases():
     return {**routing_cases(), **drc_cases(), **deck_cases(), **timing_cases(), **derate_cases()}
 
 
-def write_cases(folder=FOLDER):
+def write_cases(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cases = all_cases()
@@ -155,5 +155,8 @@ def write_cases(folder=FOLDER):
 
 
 if __name__ == "__main__":
-    for name in write_cases():
-        print(FOLDER / name)
+    target = Path(sys.argv[1]) if len(sys.argv) > 1 else None
+    if target is None:
+        sys.exit("usage: make_flow_cases.py FOLDER (the cases are written for a test session, never committed)")
+    for name in write_cases(target):
+        print(target / name)
