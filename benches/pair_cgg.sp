@@ -4,7 +4,7 @@
 
 * 16 single fingers as the extraction writes them, with the kit's pre_layout switch as a parameter
 .subckt fingers d g layout=0
-X1 d g 0 0 sg13_lv_nmos w=5u l=0.2u ad=0.95p pd=5.38u as=0.95p ps=5.38u pre_layout={layout}
+X1 d g 0 0 sg13_lv_nmos w=5u l=0.2u ad=0.95p pd=5.38u as=0.95p ps=5.38u pre_layout={layout} $ one extracted finger, 5 um of the 80 um half
 X2 d g 0 0 sg13_lv_nmos w=5u l=0.2u ad=0.95p pd=5.38u as=0.95p ps=5.38u pre_layout={layout}
 X3 d g 0 0 sg13_lv_nmos w=5u l=0.2u ad=0.95p pd=5.38u as=0.95p ps=5.38u pre_layout={layout}
 X4 d g 0 0 sg13_lv_nmos w=5u l=0.2u ad=0.95p pd=5.38u as=0.95p ps=5.38u pre_layout={layout}
@@ -26,7 +26,7 @@ X16 d g 0 0 sg13_lv_nmos w=5u l=0.2u ad=0.95p pd=5.38u as=0.95p ps=5.38u pre_lay
 * schematic: one instance, the kit's default pre_layout=1
 vgs g_schematic 0 dc {vgs} ac 1
 vds d_schematic 0 {vds}
-Xschematic d_schematic g_schematic 0 0 sg13_lv_nmos w=80u l=0.2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u
+Xschematic d_schematic g_schematic 0 0 sg13_lv_nmos w=80u l=0.2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u $ XMpa of vco_pair as drawn in the schematic
 
 * extracted: 16 fingers, pre_layout=0
 vge g_extracted 0 dc {vgs} ac 1
@@ -41,7 +41,7 @@ Xprelayout d_prelayout g_prelayout fingers layout=1
 * one merged instance that keeps the extraction's pre_layout=0
 vgm g_merged 0 dc {vgs} ac 1
 vdm d_merged 0 {vds}
-Xmerged d_merged g_merged 0 0 sg13_lv_nmos w=80u l=0.2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u pre_layout=0
+Xmerged d_merged g_merged 0 0 sg13_lv_nmos w=80u l=0.2u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u pre_layout=0 $ the same half with the extraction's switch
 
 .control
 ac lin 1 1g 1g
