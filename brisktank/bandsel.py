@@ -51,6 +51,7 @@ JOBS = 4
 PIN_TOLERANCE = 1e-3  # V
 LEVEL_MARGIN = 0.1  # of vdd, beyond which a pin is read as neither 0 nor 1
 MISMATCH = re.compile(r"mismatched XSPICE/co-simulator (input|output) counts")
+LOAD_FAILED = re.compile(r"Unable to open input file")  # vvp's words when it can't read the compiled logic
 DONE_MEASURES = ("first_done", "second_done")
 STARTS = ("vctrl", "b2", "b1", "b0")
 RESULTS = ("b2", "b1", "b0", "done", "no_cover")
@@ -360,17 +361,24 @@ def run_case(folder, name, parameters, osdi, logic, vdd):
     where = Path(folder) / name
     where.mkdir(parents=True, exist_ok=True)
     (where / ".spiceinit").write_text("set num_threads=1\nset norefvalue\n")
-    (where / "bandsel.sp").write_text(deck(name, parameters, osdi, logic, vdd, name in DIV_HELD_LOW))
+    # ngspice lowercases the netlist, sim_args too, so the compiled logic is named relative to the run folder
+    # (the work folder's own path may hold capitals, as mktemp's do)
+    logic_name = os.path.relpath(logic, where)
+    if logic_name != logic_name.lower():
+        return Outcome(name, error=f"the compiled logic's name {logic_name} has capitals, which ngspice lowercases")
+    (where / "bandsel.sp").write_text(deck(name, parameters, os.path.relpath(osdi, where), logic_name, vdd,
+                                           name in DIV_HELD_LOW))
 
-    # A run with mismatched pins may hang in the co-simulator, so it is stopped at the warning
+    # A run whose logic did not load may hang in the co-simulator, before or after its warning of mismatched pins,
+    # so it is stopped at either message. Line buffering lets them through the pipe before the hang.
     lines = []
     try:
-        with subprocess.Popen(["ngspice", "-b", "bandsel.sp"], cwd=where, stdin=subprocess.DEVNULL,
+        with subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", "bandsel.sp"], cwd=where, stdin=subprocess.DEVNULL,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                               env=os.environ | {"OPENBLAS_NUM_THREADS": "1"}) as process:
             for line in process.stdout:
                 lines.append(line)
-                if MISMATCH.search(line):
+                if MISMATCH.search(line) or LOAD_FAILED.search(line):
                     process.kill()
                     break
             status = process.wait()
@@ -378,6 +386,8 @@ def run_case(folder, name, parameters, osdi, logic, vdd):
         return Outcome(name, error=f"ngspice did not run ({error})")
     log = "".join(lines)
     (where / "bandsel.log").write_text(log)
+    if LOAD_FAILED.search(log):
+        return Outcome(name, error=f"the co-simulator could not open the compiled logic; see {where / 'bandsel.log'}")
     try:
         if status != 0 and not MISMATCH.search(log):
             raise rig.SimulationError(f"ngspice exit {status}")

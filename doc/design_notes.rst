@@ -404,3 +404,12 @@ The filter deck read vdd after an .ac
 -------------------------------------
 The first loop of the filter deck over the eight codes set each band pin from vdd, and after the first .ac vdd named the supply node's small-signal vector, which is 0, so codes 1 to 7 ran as code 0 and all printed 26.61 dB at tt.
 The deck now keeps the supply in a variable before the loop, and at tt the codes print 26.61 dB (code 0) down to 26.41 dB (code 7), with code 3 at 26.53 dB as before.
+
+The logic bench lost its logic in a folder with capitals
+--------------------------------------------------------
+A clean-clone CI run of commit 5a8ed01 in a folder made by mktemp (``/tmp/tmp.hcM67LOTta``) hung in bandsel_sim.
+ngspice lowercases its netlist, the d_cosim sim_args as well, so vvp looked for the compiled logic under a lowercased path, could not open it, and three of the 23 runs then hung in the co-simulator without printing the warning of mismatched pins that the bench stopped at.
+Earlier runs had worked only because their folders had no capitals.
+The deck now names the compiled logic and the model relative to its run folder, ngspice's output is line buffered, and a run is also stopped at vvp's message that it can't open its input.
+``tests/test_bandsel.py`` runs a case in a folder with capitals, and a copy of the bench with a wrong logic name failed all 23 runs in under a second.
+

@@ -371,4 +371,10 @@ The rows below are the faults it showed, and the mutant counts are from the benc
      - start is driven low, div toggles after reset, and the testbench runs on the RTL and on the Yosys netlist (with flops unmapped, so that an enable flop does not hide an unknown state); the figure is the larger count. The state-reset mutant gives 5 unknown outputs on the netlist.
      - bandsel_reset in CI (0 unknown outputs on the RTL and on the netlist); ``tests/test_bandsel.py`` holds the state-reset and output-reset mutants.
 
+   * - L8
+     - A clean-clone CI run of commit 5a8ed01 in a mktemp folder hung in bandsel_sim, because ngspice lowercased the compiled logic's path in sim_args and vvp could not open it, and some runs hung before the warning of mismatched pins.
+     - serious
+     - The logic and the model are named relative to the run folder, ngspice's output is line buffered, and a run stops at vvp's message as well as at the warning (design note "The logic bench lost its logic in a folder with capitals").
+     - ``tests/test_bandsel.py`` (a case in a folder with capitals, and a missing logic); the clean-clone CI run named in the README.
+
 A settling wait of one cycle, and a count crossed in binary rather than Gray code, still pass the bench, because the model's plates have no settling and a zero-delay simulation shows no skew. The wait is set from the pull-up's resistance (README, band-select logic), and the flow bounds the Gray bus to one div period.

@@ -389,10 +389,20 @@ def test_failed_run_is_counted_and_exits_non_zero(tmp_path, monkeypatch, capsys)
     assert "longest_search_us = 55.25\n" in printed
 
 
-def test_missing_logic_stops_at_the_mismatch_warning(tmp_path):
+def test_missing_logic_stops_the_run(tmp_path):
     osdi = bandsel.compile_model(tmp_path)
     outcome = bandsel.run_case(tmp_path, "tt", TT, osdi, tmp_path / "missing", 1.2)
-    assert outcome.error and "mismatched" in outcome.error
+    assert outcome.error and ("could not open" in outcome.error or "mismatched" in outcome.error)
+
+
+def test_work_folder_with_capitals_runs(tmp_path):
+    # ngspice lowercases sim_args, so a capital in the work folder's path once lost the logic
+    folder = tmp_path / "Work_Folder"
+    folder.mkdir()
+    logic = bandsel.compile_logic(folder)
+    osdi = bandsel.compile_model(folder)
+    outcome = bandsel.run_case(folder, "tt", TT, osdi, logic, 1.2)
+    assert outcome.error is None, outcome.error
 
 
 # RESET TEST
