@@ -5,7 +5,7 @@ The plan was reviewed before any circuit work, and a second reading of the plan 
 The landed first cut was then run at corners outside CI and its drawn-core plan was read again (H), and the work on the corners and the drawn core found more (C).
 The landed drawn core was then run and read again (D), and the band-select logic was read and run apart from its design work (L).
 Each finding below holds its failing case, its severity, what we changed, and the run or test that now covers it.
-Runs named "CI" are the ``signoff run`` of ``signoff/vco.toml`` and ``signoff/core.toml`` inside ``.ci/run`` on a clean clone of commit dfc1dfe (28.3 minutes), and for rows K2 and T1 to T7 those of commit 8f6bc94 (22.7 minutes), the first with the own row device_stress, for rows D1, D4, D5 and D8 those of commit f98b2dc (15.8 minutes), and for rows D2, D3, D6, D7, D9 and L1 to L7 those of commit 09839d6 (19.8 minutes, both configurations SIGNOFF PASS).
+Runs named "CI" are the ``signoff run`` of ``signoff/vco.toml`` and ``signoff/core.toml`` inside ``.ci/run`` on a clean clone of commit dfc1dfe (28.3 minutes), and for rows K2 and T1 to T7 those of commit 8f6bc94 (22.7 minutes), the first with the own row device_stress, for rows D1, D4, D5 and D8 those of commit f98b2dc (15.8 minutes), for rows D2, D3, D6, D7, D9 and L1 to L7 those of commit 09839d6 (19.8 minutes, both configurations SIGNOFF PASS), and for row L8 those of commit a2d2a28 (18.6 minutes, SIGNOFF PASS, in a folder with capitals, with the same tables).
 No limit was eased for any of them.
 
 .. list-table::
@@ -375,6 +375,6 @@ The rows below are the faults it showed, and the mutant counts are from the benc
      - A clean-clone CI run of commit 5a8ed01 in a mktemp folder hung in bandsel_sim, because ngspice lowercased the compiled logic's path in sim_args and vvp could not open it, and some runs hung before the warning of mismatched pins.
      - serious
      - The logic and the model are named relative to the run folder, ngspice's output is line buffered, and a run stops at vvp's message as well as at the warning (design note "The logic bench lost its logic in a folder with capitals").
-     - ``tests/test_bandsel.py`` (a case in a folder with capitals, and a missing logic); the clean-clone CI run named in the README.
+     - ``tests/test_bandsel.py`` (a case in a folder with capitals, and a missing logic); the clean-clone CI run of commit a2d2a28 in ``/tmp/tmp.C0RoOWBcCZ``.
 
 A settling wait of one cycle, and a count crossed in binary rather than Gray code, still pass the bench, because the model's plates have no settling and a zero-delay simulation shows no skew. The wait is set from the pull-up's resistance (README, band-select logic), and the flow bounds the Gray bus to one div period.

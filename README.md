@@ -26,11 +26,11 @@ The behavioural model in `model/vco.va` is fitted to the transistor runs at each
 
 ## Results
 
-Every figure below is from the `signoff run` of `signoff/vco.toml` inside `.ci/run` on a clean clone of commit 09839d6 with an empty HOME, whose table is left in `build/signoff/vco/spec/table.md`.
+Every figure below is from the `signoff run` of `signoff/vco.toml` inside `.ci/run` on a clean clone of commit a2d2a28 in a `mktemp -d` folder with an empty HOME, whose table is left in `build/signoff/vco/spec/table.md`.
 Both configurations ended SIGNOFF PASS.
-That CI run took 19.8 minutes on 8 cores and 96 core-minutes of user time (`/usr/bin/time` around `.ci/run`), with the band-select logic's three benches and its planted fault, against 15.8 minutes and 95 core-minutes for commit f98b2dc before the logic and 26.6 minutes and 162 core-minutes for commit ed204af in the review of the drawn core.
-The commits after 09839d6 change documents, the datasheet generator and its tests only.
-`doc/datasheet.md` and its plots were written by `make datasheet` from that run's folders.
+That CI run took 18.6 minutes on 8 cores and 89 core-minutes of user time (`/usr/bin/time` around `.ci/run`), with the band-select logic's three benches and its planted fault, against 15.8 minutes and 95 core-minutes for commit f98b2dc before the logic and 26.6 minutes and 162 core-minutes for commit ed204af in the review of the drawn core.
+The CI run of commit 09839d6 (19.8 minutes, 96 core-minutes) gave the same tables of both configurations, and `doc/datasheet.md` and its plots were written by `make datasheet` from its folders.
+A clean-clone run of commit 5a8ed01 in a folder with capitals hung in the logic bench and was stopped (design notes, the logic bench lost its logic in a folder with capitals).
 vco_core is simulated from its extracted layout in every bench, while vco_bias, vco_tailfilter and vco_buffer are still schematics with estimated wire loads, so signoff labels each row "met on the schematic".
 Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, slow passives, ibias 45 uA), ss_hot (1.08 V, 85 C, slow passives, ibias 45 uA) and ff_hot (1.32 V, 85 C, fast passives, ibias 55 uA).
 Every transistor row is met at all four corners, and the worst value over the corners that the row names is given.
