@@ -1,4 +1,5 @@
 * brisktank filter: tail-drain current reaching the pair's sources at 2f0, with and without the tail filter
+.include ../ip/vco_macro.sp
 .param ibias=50u
 
 * SOURCES
@@ -17,21 +18,20 @@ rtune vctrl_drive vctrl 10k
 ctune vctrl 0 10p
 
 * WITH THE FILTER
+* The macro with both inductors placed as in vco, so the tail inductor carries the tail current to common.
 ireference_f vdd ibias_f {ibias}
 rreference_f vdd ibias_f 1meg
-Xbias_f vdd 0 en ibias_f nbias_f tail_f vco_bias
-Xfilter_f tail_f common_f 0 vco_tailfilter
-Xcore_f vdd 0 tankp_f tankn_f common_f vctrl b2 b1 b0 vco_core
-Xbuffer_f vdd 0 nbias_f tankp_f tankn_f outp_f outn_f vco_buffer
+Xmacro_f vdd 0 en ibias_f vctrl b2 b1 b0 outp_f outn_f tankp_f tankn_f tail_f common_f vco_macro
 Xltank_f tankp_f tankn_f vdd ind_tank
-XCWt_f tail_f 0 cparasitic c=15f
+Xltail_f tail_f common_f ind_tail l=3n
 cloadp_f outp_f 0 30f
 cloadn_f outn_f 0 30f
 iinject_f 0 tail_f dc 0 ac 1
 rinject_f tail_f 0 1meg
 
 * REFERENCE
-* The tail drain is tied to common, with neither the tail inductor nor the bypass. The common node keeps its own capacitor.
+* The tail drain is tied to common, with neither the tail inductor nor the bypass. The common node keeps its own
+* capacitor, and the wire loads are those of vco_macro.
 ireference_r vdd ibias_r {ibias}
 rreference_r vdd ibias_r 1meg
 Xbias_r vdd 0 en ibias_r nbias_r common_r vco_bias
@@ -40,16 +40,16 @@ Xcore_r vdd 0 tankp_r tankn_r common_r vctrl b2 b1 b0 vco_core
 Xbuffer_r vdd 0 nbias_r tankp_r tankn_r outp_r outn_r vco_buffer
 Xltank_r tankp_r tankn_r vdd ind_tank
 XCWt_r common_r 0 cparasitic c=15f
+XCWb_r nbias_r 0 cparasitic c=10f
 cloadp_r outp_r 0 30f
 cloadn_r outn_r 0 30f
 iinject_r 0 common_r dc 0 ac 1
 rinject_r common_r 0 1meg
 
-* The gate filters of the tails and their cascodes and section B's gate feeds carry no DC current, and the kit's
-* poly resistors admit an operating point at any huge voltage on them, so the solver starts near the right one. The
-* cores are extracted and flat.
-.nodeset v(ibias_f)=0.4 v(xbias_f.gate)=0.4 v(xbias_f.casgate)=0.75 v(xcore_f.xtank_gbp)=0.8 v(xcore_f.xtank_gbn)=0.8
-.nodeset v(ibias_r)=0.4 v(xbias_r.gate)=0.4 v(xbias_r.casgate)=0.75 v(xcore_r.xtank_gbp)=0.8 v(xcore_r.xtank_gbn)=0.8
+* ibias feeds the tail's gate filter, and section B's gate feeds carry no DC current. The kit's poly resistors admit an
+* operating point at any huge voltage there, so the solver starts near the right one. The cores are extracted and flat.
+.nodeset v(ibias_f)=0.4 v(xmacro_f.xcore.xtank_gbp)=0.8 v(xmacro_f.xcore.xtank_gbn)=0.8
+.nodeset v(ibias_r)=0.4 v(xcore_r.xtank_gbp)=0.8 v(xcore_r.xtank_gbn)=0.8
 .csparam vdd={vdd}
 
 * The pair's sources load common alike in both copies, so the ratio of the common-node voltages is the ratio of the currents into them.
@@ -71,7 +71,7 @@ foreach code 0 1 2 3 4 5 6 7
   * START POINT
   * A false operating point is named here rather than measured.
   op
-  foreach node ibias_f tankp_f tankn_f common_f nbias_f outp_f outn_f xbias_f.refmid xbias_f.refsource xbias_f.vcas xbias_f.casgate xbias_f.pcas xbias_f.gate xbias_f.enable xbias_f.disable xbias_f.tailmid xbias_f.tailsource xbias_f.pgate xbias_f.legsource xbias_f.nbiassource xcore_f.xtank_vbias xcore_f.xtank_gbp xcore_f.xtank_gbn ibias_r tankp_r tankn_r common_r nbias_r outp_r outn_r xbias_r.refmid xbias_r.refsource xbias_r.vcas xbias_r.casgate xbias_r.pcas xbias_r.gate xbias_r.enable xbias_r.disable xbias_r.tailmid xbias_r.tailsource xbias_r.pgate xbias_r.legsource xbias_r.nbiassource xcore_r.xtank_vbias xcore_r.xtank_gbp xcore_r.xtank_gbn tail_f en vctrl b2 b1 b0
+  foreach node ibias_f tankp_f tankn_f tail_f common_f xmacro_f.nbias outp_f outn_f ibias_r tankp_r tankn_r common_r nbias_r outp_r outn_r en vctrl b2 b1 b0
     let level = v($node)
     if level < -1 | level > $supply + 1
       echo error: node $node starts at $&level V with band code $code and lies more than 1 V outside the supply range

@@ -13,16 +13,15 @@ vdrain tail 0 0.7
 Xbias vdd 0 en ibias nbias tail vco_bias
 rnbias nbias 0 1g
 
-* The gate filters of the tail and its cascode carry no DC current, and the kit's poly resistors admit an operating
-* point at any huge voltage on them, so the solver starts near the right one.
-.nodeset v(ibias)=0.4 v(xbias.gate)=0.4 v(xbias.casgate)=0.75
+* ibias feeds the tail's gate filter, whose poly resistor admits a false operating point, so it starts near its Vgs.
+.nodeset v(ibias)=0.4
 .csparam vdd={vdd}
 
 .control
 * START POINT
 * A false operating point is named here rather than measured.
 op
-foreach node ibias en tail nbias xbias.refmid xbias.refsource xbias.vcas xbias.casgate xbias.pcas xbias.gate xbias.enable xbias.disable xbias.tailmid xbias.tailsource xbias.pgate xbias.legsource xbias.nbiassource
+foreach node ibias en tail nbias
   let level = v($node)
   if level < -1 | level > vdd + 1
     echo error: node $node starts at $&level V and lies more than 1 V outside the supply range

@@ -1,7 +1,7 @@
 import sys
 
 from brisktank import measure, rig
-from brisktank.oscillator import SETTLED, least
+from brisktank.oscillator import SETTLED
 from brisktank.waves import column
 
 
@@ -21,8 +21,6 @@ def main():
         "tank_amp_v": measure.amplitude(time, tank),
         "buf_amp_v": measure.amplitude(time, column(data, "vout")),
         "current_ma": column(data, "isupply")[window].mean() * 1e3,
-        "tail_headroom_mv": least(data, window, ("tailroom", "cascoderoom")) * 1e3,
-        "sink_headroom_mv": least(data, window, ("sinkroomp", "sinkroomn")) * 1e3,
     })
 
 

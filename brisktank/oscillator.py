@@ -8,18 +8,28 @@ SETTLED = 3e-3  # largest amplitude change between the halves of the measured wi
 # not settled is run again, longer, rather than measured.
 STOPS = (25e-9, 100e-9)
 
-# HEADROOM PROBES
-# Vds - Vdsat of both tail devices and of both buffer sinks, with the kit model's own saturation voltage
-TAIL_VDSAT = "@n.xbias.xmtail.nsg13_lv_nmos[vdss]"
-CASCODE_VDSAT = "@n.xbias.xmcas.nsg13_lv_nmos[vdss]"
-SINK_VDSAT = ("@n.xbuffer.xmsinkp.nsg13_lv_nmos[vdss]", "@n.xbuffer.xmsinkn.nsg13_lv_nmos[vdss]")
-HEADROOM = [f"let tailroom = v(xbias.tailmid) - v(xbias.tailsource) - {TAIL_VDSAT}",
-            f"let cascoderoom = v(tail) - v(xbias.tailmid) - {CASCODE_VDSAT}",
-            f"let sinkroomp = v(outp) - v(xbuffer.sinksourcep) - {SINK_VDSAT[0]}",
-            f"let sinkroomn = v(outn) - v(xbuffer.sinksourcen) - {SINK_VDSAT[1]}"]
-HEADROOM_NODES = ["tail", "xbias.tailmid", "xbias.tailsource", "xbuffer.sinksourcep", "xbuffer.sinksourcen",
-                  TAIL_VDSAT, CASCODE_VDSAT, *SINK_VDSAT]
-HEADROOM_VECTORS = "tailroom cascoderoom sinkroomp sinkroomn"
+# HEADROOM REPLICAS
+# Vds - Vdsat of both tail devices and of both buffer sinks. Extraction renumbers a block's devices, so each Vdsat is
+# the kit model's own, read from a copy of the schematic's device whose terminals follow the oscillator's nodes
+# through ideal sources in the same run.
+HEADROOM = {"tailroom": ("vco_bias", "XMtail"), "cascoderoom": ("vco_bias", "XMcas"),
+            "sinkroomp": ("vco_buffer", "XMsinkp"), "sinkroomn": ("vco_buffer", "XMsinkn")}
+
+
+def headroom_replicas():
+    """Replica lines, the vectors to save and the let lines that give Vds - Vdsat of each device in HEADROOM."""
+    lines, saves, lets = [], [], []
+    for number, (vector, (cell, name)) in enumerate(HEADROOM.items()):
+        words = rig.instance(cell, name)
+        if len(words) < 6:
+            raise rig.SimulationError(f"{cell} {name} is no four-terminal device")
+        nodes = [f"copy{number}_{terminal}" for terminal in ("d", "g", "s", "b")]
+        lines += [f"e{node} {node} 0 {rig.block_net(cell, net)} 0 1" for node, net in zip(nodes, words[1:5])]
+        lines.append(f"XMcopy{number} {' '.join(nodes)} {' '.join(words[5:])}")
+        vdsat = f"@n.xmcopy{number}.n{words[5].lower()}[vdss]"
+        saves += [nodes[0], nodes[2], vdsat]
+        lets.append(f"let {vector} = v({nodes[0]}) - v({nodes[2]}) - {vdsat}")
+    return lines, saves, lets
 
 
 def least(data, window, names):
@@ -54,13 +64,14 @@ def steady(name, code, vctrl, ibias=None, stops=STOPS, kick=0.01, probes=()):
 def record(name, code, vctrl, ibias, stop, kick, probes):
     corner = rig.corner()
     vdd = corner["vdd"]
-    saves = ["tankp", "tankn", "outp", "outn", "vsupply#branch", *HEADROOM_NODES, *probes]
-    body = [rig.flat_top(), rig.sources(vdd, ibias or corner["ibias"], code, vctrl),
+    replicas, replica_saves, headroom = headroom_replicas()
+    saves = ["tankp", "tankn", "outp", "outn", "vsupply#branch", *replica_saves, *probes]
+    body = [rig.flat_top(), *replicas, rig.sources(vdd, ibias or corner["ibias"], code, vctrl),
             f".ic v(tankp)={vdd + kick / 2:.6g} v(tankn)={vdd - kick / 2:.6g}",
             ".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saves),
             f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}",
-            "let vtank = v(tankp) - v(tankn)", "let vout = v(outp) - v(outn)", "let isupply = -i(vsupply)", *HEADROOM,
-            f"wrdata {name}.txt vtank vout isupply {HEADROOM_VECTORS} {' '.join(probes)}", ".endc"]
+            "let vtank = v(tankp) - v(tankn)", "let vout = v(outp) - v(outn)", "let isupply = -i(vsupply)", *headroom,
+            f"wrdata {name}.txt vtank vout isupply {' '.join(HEADROOM)} {' '.join(probes)}", ".endc"]
     rig.run(name, "\n".join(body))
     return rig.table(name)
 

@@ -12,9 +12,10 @@ VCTRL = 0.6
 OFFSET = 1e6
 BOLTZMANN = 1.380649e-23
 
-# Devices whose noise enters the estimate: cell, instance, and the top-level nets on its drain, gate, source and bulk
+# Devices whose noise enters the estimate: cell, instance, and the top-level nets on its drain, gate, source and bulk.
+# The tail's nets lie inside vco_bias and are named by rig.block_net as each run starts.
 PAIR = ("vco_pair", "XMpa", ("tankp", "tankn", "common", "0"))
-TAIL = ("vco_bias", "XMtail", ("xbias.tailmid", "xbias.gate", "xbias.tailsource", "0"))
+TAIL = ("vco_bias", "XMtail")
 
 # Bias cell and the top-level net on its tail drain
 BIAS = ("vco_bias", "tail")
@@ -42,10 +43,14 @@ def instances(cell):
 
 def device(cell, name):
     """The kit device and sizes of one instance."""
-    for words in instances(cell):
-        if words[0].lower() == name.lower():
-            return words[5], " ".join(words[6:])
-    raise rig.SimulationError(f"{cell} has no instance {name}")
+    words = rig.instance(cell, name)
+    return words[5], " ".join(words[6:])
+
+
+def tail_part():
+    """TAIL with the top-level nets on its drain, gate, source and bulk."""
+    words = rig.instance(*TAIL)
+    return (*TAIL, tuple(rig.block_net(TAIL[0], net) for net in words[1:5]))
 
 
 def side(drain="tankp", gate="tankn"):
@@ -138,23 +143,23 @@ def feeds(block, held, sources):
     return kept
 
 
-def bias_noise(code, volts, block, held):
+def bias_noise(code, volts, block, held, gate):
     """Noise current of the tail drain at the offset, from .noise of the bias block at the oscillator's DC point.
 
     The held nets sit on sources at their voltages in the oscillator, and the current of the tail drain's source is the
     output. Unlike a lone tail replica, this keeps the noise that reaches the tail through its gate filter and its
-    cascode bias.
+    cascode bias. gate is the tail's gate net, whose start is checked against the oscillator's.
     """
     corner = rig.corner()
-    gate = TAIL[2][1]
     fed = feeds(block, held, rig.sources(corner["vdd"], corner["ibias"], code, VCTRL))
     missing = [net for net in [*held, gate] if net not in volts]
     if missing:
         raise rig.SimulationError(f"no operating-point voltage for {', '.join(missing)}")
     holds = [f"vhold{number} {net} 0 {volts[net]:.6g}" for number, net in enumerate(held)]
     holds[0] += " ac 1"
+    cascode = rig.block_net("vco_bias", "casgate")
     body = [*block, *fed, *holds, "hsense sense 0 vhold0 1", "rsense sense 0 1",
-            f".nodeset v({gate})={volts[gate]:.6g} v(xbias.casgate)={rig.CASCODE_GUESS}",
+            f".nodeset v({gate})={volts[gate]:.6g} v({cascode})={rig.CASCODE_GUESS}",
             ".control", "op", f"print v({gate})",
             f"noise v(sense) vhold0 lin 3 {0.9 * OFFSET:.6g} {1.1 * OFFSET:.6g}", "setplot previous",
             "let tailnoise = onoise_spectrum[1] * onoise_spectrum[1]", "print tailnoise", ".endc"]
@@ -231,7 +236,7 @@ def tail_transfer(code, frequency):
     body = [rig.flat_top(), rig.sources(corner["vdd"], corner["ibias"], code, VCTRL),
             "iinject 0 tail dc 0 ac 1", "rinject tail 0 1meg",
             ".control", f"ac lin 1 {2 * frequency:.6g} {2 * frequency:.6g}",
-            "let transfer = mag(i(l.xfilter.xlt.lt))", "print transfer", ".endc"]
+            f"let transfer = mag({rig.tail_current()})", "print transfer", ".endc"]
     return rig.printed(rig.run("pn_transfer", "\n".join(body)), "transfer")
 
 
@@ -241,8 +246,9 @@ def gate_noise(code):
     vctrl is driven through 1 milliohm here, because the loop filter's own noise moves both sections alike and is the PLL's term.
     """
     corner = rig.corner()
+    gate = rig.block_net("vco_core", "xtank.gbp")
     body = [rig.flat_top(), rig.sources(corner["vdd"], corner["ibias"], code, VCTRL, vctrl_ohms=1e-3), ".control",
-            "alter @vtune[acmag] = 1", f"noise v({rig.core_net('xtank.gbp')}, vctrl) vtune lin 3 0.9e6 1.1e6", "setplot previous",
+            "alter @vtune[acmag] = 1", f"noise v({gate}, vctrl) vtune lin 3 0.9e6 1.1e6", "setplot previous",
             "let svgate = onoise_spectrum[1] * onoise_spectrum[1]", "print svgate", ".endc"]
     return rig.printed(rig.run("pn_gate_noise", "\n".join(body)), "svgate")
 
@@ -250,16 +256,19 @@ def gate_noise(code):
 def main():
     corner = rig.corner()
     temperature = corner["temp"] + 273.15
-    sweep = Sweep("pn", probes=("i(l.xfilter.xlt.lt)", *[f"v({net})" for net in PAIR[2] if net != "0"]))
+    current = rig.tail_current()
+    sweep = Sweep("pn", probes=(current, *[f"v({net})" for net in PAIR[2] if net != "0"]))
     code = sweep.code()
     centre = sweep.run(code, VCTRL)
     f0, q, rp = tank_impedance(code)
 
     block, held = bias_block(rig.flat_top())
-    volts = operating_point(code, sorted({net for part in (PAIR, TAIL) for net in part[2] if net != "0"} | set(held)))
+    tail_device = tail_part()
+    nets = {net for part in (PAIR, tail_device) for net in part[2] if net != "0"}
+    volts = operating_point(code, sorted(nets | set(held)))
     pair = drain_noise("pn_pair_noise", PAIR, volts)
-    tail = drain_noise("pn_tail_noise", TAIL, volts)
-    tail_noise = bias_noise(code, volts, block, held)
+    tail = drain_noise("pn_tail_noise", tail_device, volts)
+    tail_noise = bias_noise(code, volts, block, held, tail_device[2][1])
 
     # The replica's white level and gm set gamma_tail, because the noise factor wants the tail's channel noise near 2f0,
     # where the gate filter has long removed the gate's share. The AM-to-PM term takes the whole block's noise.
@@ -279,9 +288,9 @@ def main():
 
     # AM-TO-PM
     # Tail noise at 1 MHz moves the amplitude and so the frequency; df/dI from runs at ibias +-5 %.
-    up = steady("pn_ibias_up", code, VCTRL, ibias=1.05 * corner["ibias"], probes=("i(l.xfilter.xlt.lt)",))
-    down = steady("pn_ibias_down", code, VCTRL, ibias=0.95 * corner["ibias"], probes=("i(l.xfilter.xlt.lt)",))
-    tail_up, tail_down = (abs(column(run["data"], "i(l.xfilter.xlt.lt)")[run["window"]].mean()) for run in (up, down))
+    up = steady("pn_ibias_up", code, VCTRL, ibias=1.05 * corner["ibias"], probes=(current,))
+    down = steady("pn_ibias_down", code, VCTRL, ibias=0.95 * corner["ibias"], probes=(current,))
+    tail_up, tail_down = (abs(column(run["data"], current)[run["window"]].mean()) for run in (up, down))
     dfdi = (up["f_hz"] - down["f_hz"]) / (tail_up - tail_down)
     ampm = leeson.ampm_dbc(tail_noise, dfdi, OFFSET)
 
@@ -306,7 +315,7 @@ def main():
         "code": code,
         "f0_ghz": centre["f_hz"] / 1e9,
         "tank_amp_v": centre["tank_v"],
-        "tail_ma": abs(column(centre["data"], "i(l.xfilter.xlt.lt)")[centre["window"]].mean()) * 1e3,
+        "tail_ma": abs(column(centre["data"], current)[centre["window"]].mean()) * 1e3,
         "q_tank": q,
         "rp_ohm": rp,
         "gm_side_ms": gm_side * 1e3,

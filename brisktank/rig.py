@@ -6,7 +6,8 @@ from pathlib import Path
 from brisktank.waves import MeasureError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
-TOP = ROOT / "ip" / "vco.sp"
+TOP_CELL = "vco"
+LEVELS = ("vco", "vco_macro")  # levels above the blocks, inlined by flat_top
 PORTS = {"vdd": "vdd", "vss": "0", "en": "en", "ibias": "ibias", "vctrl": "vctrl",
          "b2": "b2", "b1": "b1", "b0": "b0", "outp": "outp", "outn": "outn"}
 ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
@@ -16,6 +17,7 @@ ERRORS = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) abo
 REFERENCE_GUESS = 0.4  # V, the reference diode's Vgs at 45 to 55 uA
 CASCODE_GUESS = 0.75  # V, the cascode bias
 VBIAS_SHARE = 0.68  # section B's divider
+MIRROR = 68  # tail current over ibias
 OUTSIDE = 1.0  # V beyond either rail that no node of this circuit reaches at its operating point
 ANALYSES = re.compile(r"^\s*(op|ac|noise|dc|tran)\b", re.I | re.M)
 START_BEGINS, START_ENDS = "start point begins", "start point ends"
@@ -53,59 +55,140 @@ def work_folder(argv):
     return folder()
 
 
-def flat_top():
-    """The body of the top cell with its ports on bench nodes, so that every inner net is a top-level node."""
-    text = TOP.read_text()
-    body = re.search(r"(?ims)^\.subckt\s+vco\s+([^\n]*)\n(.*?)^\.ends", text)
+def _read(path):
+    """A netlist's text with its continuation lines joined."""
+    try:
+        return Path(path).read_text().replace("\n+", " ")
+    except OSError as error:
+        raise SimulationError(f"cannot read {path} ({error})") from None
+
+
+def _netlist():
+    return _read(setting("netlist"))
+
+
+def _level(cell):
+    """Ports and instance lines of one netlist level in ip/, comments dropped."""
+    path = ROOT / "ip" / f"{cell}.sp"
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\s+([^\n]*)\n(.*?)^\.ends", _read(path))
     if not body:
-        raise SimulationError(f"{TOP} has no .subckt vco")
-    ports = body[1].split()
-    if ports != list(PORTS):
-        raise SimulationError(f"vco ports are {ports}, the benches expect {list(PORTS)}")
-    lines = []
-    for line in body[2].split("\n"):
-        line = re.sub(r"\s\$.*", "", line).strip()
-        if not line or line.startswith("*"):
+        raise SimulationError(f"{path} has no .subckt {cell}")
+    lines = [re.sub(r"\s\$.*", "", line).split() for line in body[2].split("\n")]
+    return body[1].split(), [words for words in lines if words and not words[0].startswith("*")]
+
+
+def _inline(cell, nodes, depth=0):
+    """Instance lines of a level with its ports on the given nodes, the levels below it inlined in turn.
+
+    Nets inside a level keep their names, so an inner net of a lower level must not meet a net of the levels above.
+    """
+    if depth > len(LEVELS):
+        raise SimulationError(f"{cell} nests too deep")
+    ports, lines = _level(cell)
+    if len(ports) != len(nodes):
+        raise SimulationError(f"{cell} has {len(ports)} ports, its instance {len(nodes)} nodes")
+    mapping = dict(zip(ports, nodes))
+    taken = {mapping.get(pin, pin) for words in lines for pin in _pins(words)}
+    found = []
+    for words in lines:
+        pins, model = [mapping.get(pin, pin) for pin in _pins(words)], _model(words)
+        if model.lower() not in LEVELS:
+            found.append(" ".join([words[0], *pins, model, *[word for word in words[1:] if "=" in word]]))
             continue
-        words = line.split()
-        positional = [word for word in words[1:] if "=" not in word]
-        nodes, cell = positional[:-1], positional[-1]
-        nodes = [PORTS.get(node, node) for node in nodes]
-        lines.append(" ".join([words[0], *nodes, cell, *[word for word in words[1:] if "=" in word]]))
+        inner = _inline(model.lower(), pins, depth + 1)
+        own = {net for line in inner for net in _pins(line.split())} - set(pins)
+        if own & taken:
+            raise SimulationError(f"{model} holds a net {sorted(own & taken)[0]} that is also a net of {cell}")
+        taken |= own
+        found += inner
+    return found
+
+
+def _pins(words):
+    return [word for word in words[1:] if "=" not in word][:-1]
+
+
+def _model(words):
+    return [word for word in words[1:] if "=" not in word][-1]
+
+
+def flat_top():
+    """The top cell with its levels inlined and its ports on bench nodes, so that every block is placed at the top.
+
+    The blocks keep their instance names, so that xbias.gate names the same net in the schematic and in this form.
+    """
+    ports, _ = _level(TOP_CELL)
+    if ports != list(PORTS):
+        raise SimulationError(f"{TOP_CELL} ports are {ports}, the benches expect {list(PORTS)}")
+    lines = _inline(TOP_CELL, list(PORTS.values()))
+    names = [line.split()[0].lower() for line in lines]
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise SimulationError(f"the inlined levels hold the instance name {twice[0]} more than once")
     return "\n".join(lines)
 
 
-# INNER NETS OF THE CORE
-# signoff extract writes vco_core flat, with x1/n as x1_n, so a bench must ask which form is in use.
-def inner_net(text, net, instance="xcore"):
-    """The top-level name of net (xtank.gbp) inside vco_core, for a netlist text that holds vco_core in either form."""
-    body = re.search(r"(?ims)^\.subckt\s+vco_core\b[^\n]*\n(.*?)^\.ends", text)
+# INNER NETS OF THE BLOCKS
+# A block is simulated as its schematic or as its flat extraction, in which x1/n becomes x1_n and devices are
+# renumbered, so a bench asks which form is in use and names no device of a block.
+def inner_net(text, net, instance="xcore", cell="vco_core"):
+    """The top-level name of net (xtank.gbp) inside cell, for a netlist text that holds cell in either form."""
+    body = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\b[^\n]*\n(.*?)^\.ends", text)
     if not body:
-        raise SimulationError("the netlist has no .subckt vco_core")
+        raise SimulationError(f"the netlist has no .subckt {cell}")
     parts = net.lower().split(".")
     lines = [line.split() for line in body[1].lower().split("\n")]
     instances = {words[0] for words in lines if words and words[0].startswith("x")}
     if len(parts) > 1 and parts[0] in instances:
         return ".".join([instance.lower(), *parts])
     flat = "_".join(parts)
-    words = {word for line in lines if line and not line[0].startswith("*") for word in line}
+    words = {word for line in lines if line and not line[0].startswith("*") for word in line[1:]}
     if flat in words:
         return f"{instance.lower()}.{flat}"
-    raise SimulationError(f"vco_core holds neither an instance {parts[0]} nor a net {flat}")
+    raise SimulationError(f"{cell} holds neither an instance {parts[0]} nor a net {flat}")
 
 
-def core_net(net):
-    """The name of a net inside vco_core in the netlist that signoff gave this run."""
-    path = Path(setting("netlist"))
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SimulationError(f"cannot read {path} ({error})") from None
-    found = [words[0] for words in map(str.split, flat_top().split("\n"))
-             if [word for word in words if "=" not in word][-1].lower() == "vco_core"]
+def placed(cell):
+    """The instance name and nodes of the one instance of cell in the inlined top."""
+    found = [words for words in map(str.split, flat_top().split("\n")) if _model(words).lower() == cell]
     if len(found) != 1:
-        raise SimulationError(f"{TOP} holds {len(found)} instances of vco_core, the benches expect one")
-    return inner_net(text, net, found[0])
+        raise SimulationError(f"the top holds {len(found)} instances of {cell}, the benches expect one")
+    return found[0][0], _pins(found[0])
+
+
+def block_net(cell, net):
+    """The bench's name of a port or inner net of a block, in the netlist that signoff gave this run."""
+    text = _netlist()
+    name, nodes = placed(cell)
+    header = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\b([^\n]*)", text)
+    ports = [word.lower() for word in header[1].split() if "=" not in word] if header else []
+    if net.lower() in ports:
+        if len(ports) != len(nodes):
+            raise SimulationError(f"{cell} has {len(ports)} ports, its instance {len(nodes)} nodes")
+        return nodes[ports.index(net.lower())].lower()
+    return inner_net(text, net, name, cell)
+
+
+def instance(cell, name):
+    """The words of one device line of a block's schematic, for a replica of its model and sizes.
+
+    The run's netlist comes first, because signoff copies the cells as the run starts and ip/ can change under a run.
+    A block that the run holds extracted has renumbered devices, so its device is read from ip/.
+    """
+    pattern = rf"(?ims)^\.subckt\s+{re.escape(cell)}\s[^\n]*\n(.*?)^\.ends"
+    for read in (_netlist, lambda: _read(ROOT / "ip" / f"{cell}.sp")):
+        body = re.search(pattern, read())
+        for line in body[1].split("\n") if body else []:
+            words = re.sub(r"\s\$.*", "", line).split()
+            if words and words[0].lower() == name.lower():
+                return words
+    raise SimulationError(f"{cell} has no instance {name} in the run's netlist or ip/{cell}.sp")
+
+
+def tail_current():
+    """The probe of the tail current, in the inductor between the tail filter and the pair's common node."""
+    name, _ = placed("ind_tail")
+    return f"i(l.{name.lower()}.lt)"
 
 
 def _cells(text):
@@ -151,16 +234,8 @@ def bank_plates(text, instance="xcore", nodes=None):
 
 def core_plates():
     """The bank plates of vco_core, with their bits, in the netlist that signoff gave this run."""
-    path = Path(setting("netlist"))
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SimulationError(f"cannot read {path} ({error})") from None
-    found = [words for words in map(str.split, flat_top().split("\n"))
-             if [word for word in words if "=" not in word][-1].lower() == "vco_core"]
-    if len(found) != 1:
-        raise SimulationError(f"{TOP} holds {len(found)} instances of vco_core, the benches expect one")
-    return bank_plates(text, found[0][0], [word for word in found[0][1:] if "=" not in word][:-1])
+    name, nodes = placed("vco_core")
+    return bank_plates(_netlist(), name, nodes)
 
 
 # BENCH SOURCES
@@ -184,9 +259,10 @@ def sources(vdd, ibias, code, vctrl, en_at=None, vctrl_ohms=10e3):
 # poly resistors then admit an operating point at any huge voltage on them. A guess near the right voltage keeps
 # the solver off it.
 def nodesets(vdd):
-    gates = " ".join(f"v({core_net(f'xtank.{net}')})={VBIAS_SHARE * vdd:.4g}" for net in ("gbp", "gbn"))
-    return (f".nodeset v(ibias)={REFERENCE_GUESS} v(xbias.gate)={REFERENCE_GUESS} "
-            f"v(xbias.casgate)={CASCODE_GUESS} {gates}")
+    guesses = [("vco_bias", "gate", REFERENCE_GUESS), ("vco_bias", "casgate", CASCODE_GUESS),
+               *[("vco_core", f"xtank.{net}", VBIAS_SHARE * vdd) for net in ("gbp", "gbn")]]
+    return f".nodeset v(ibias)={REFERENCE_GUESS} " + " ".join(
+        f"v({block_net(cell, net)})={volts:.4g}" for cell, net, volts in guesses)
 
 
 # START POINT

@@ -26,21 +26,22 @@ def kicked(name, code, kick, stop, enable=True, step=STEP):
     vdd = corner["vdd"]
     kick_at = EN_AT + 50e-12
     en_at = EN_AT if enable else 1.0
+    probe = rig.tail_current()
     body = [rig.flat_top(), rig.sources(vdd, corner["ibias"], code, VCTRL, en_at=en_at),
             f"vkickp kickp 0 pwl(0 0 {kick_at:.6g} 0 {kick_at + 1e-12:.6g} {kick:.6g})", "ckickp kickp tankp 1f",
             f"vkickn kickn 0 pwl(0 0 {kick_at:.6g} 0 {kick_at + 1e-12:.6g} {-kick:.6g})", "ckickn kickn tankn 1f",
             ".option vntol=1e-9 rshunt=1e15",
-            ".control", "set wr_singlescale", "set wr_vecnames", "save tankp tankn en i(l.xfilter.xlt.lt)",
+            ".control", "set wr_singlescale", "set wr_vecnames", f"save tankp tankn en {probe}",
             f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
             "let vtank = v(tankp) - v(tankn)", "let ven = v(en)",
-            f"wrdata {name}.txt vtank ven i(l.xfilter.xlt.lt)", ".endc"]
+            f"wrdata {name}.txt vtank ven {probe}", ".endc"]
     rig.run(name, "\n".join(body))
     data = rig.table(name)
     time, tank = data["time"], column(data, "vtank")
     after = (time > kick_at) & (time < kick_at + 0.5e-9)
     if not after.any():
         raise measure.MeasureError(f"{name}: no sample after the kick")
-    return time, tank, column(data, "ven"), float(np.abs(tank[after]).max()), np.abs(column(data, "i(l.xfilter.xlt.lt)"))
+    return time, tank, column(data, "ven"), float(np.abs(tank[after]).max()), np.abs(column(data, probe))
 
 
 def options():
@@ -60,8 +61,9 @@ def main():
 
     # FINAL AMPLITUDE AND POWER
     # Taken from a run that starts at the enabled operating point, so a slow drift of the tail after enable can't hide.
-    enabled = steady("startup_enabled", code, VCTRL, probes=("i(l.xfilter.xlt.lt)",))
-    settled_tail = abs(column(enabled["data"], "i(l.xfilter.xlt.lt)")[enabled["window"]].mean())
+    probe = rig.tail_current()
+    enabled = steady("startup_enabled", code, VCTRL, probes=(probe,))
+    settled_tail = abs(column(enabled["data"], probe)[enabled["window"]].mean())
     final = enabled["tank_v"]
 
     # KICK CALIBRATION
@@ -96,6 +98,8 @@ def main():
         "growth_ns": measure.growth_time(time[time > en_half], tank[time > en_half], 3 * start, 0.2 * final) * 1e9,
         "final_amp_v": final,
         "tail_shortfall_pct": 100 * (1 - min(windows) / settled_tail),
+        "tail_ma": settled_tail * 1e3,
+        "tail_excess_pct": 100 * (settled_tail / (rig.MIRROR * rig.corner()["ibias"]) - 1),
         "power_mw": vdd * enabled["current_a"] * 1e3,
         "tail_headroom_mv": enabled["tail_headroom_v"] * 1e3,
         "sink_headroom_mv": enabled["sink_headroom_v"] * 1e3,

@@ -13,7 +13,7 @@ VCTRL = [round(0.2 + 0.1 * step, 1) for step in range(9)]
 # Gate against channel of both varactor sections and the pair, and each bank plate against the bit
 # on its switch and pull-device gates. The buffer followers are left out, near 0.6 V by estimate.
 def stress_pairs():
-    gates = [rig.core_net(f"xtank.{net}") for net in ("gbp", "gbn")]
+    gates = [rig.block_net("vco_core", f"xtank.{net}") for net in ("gbp", "gbn")]
     return [("tankp", "vctrl"), ("tankn", "vctrl"), *[(gate, "vctrl") for gate in gates],
             ("tankp", "common"), ("tankn", "common"), ("tankp", "tankn"), *rig.core_plates()]
 
@@ -44,6 +44,8 @@ def main():
         "tank_amp_v": min(run["tank_v"] for run in runs),
         "buf_amp_v": min(run["buffer_v"] for run in runs),
         "stress_v": max(stress(run, pairs) for run in runs),
+        "tail_headroom_mv": min(run["tail_headroom_v"] for run in runs) * 1e3,
+        "sink_headroom_mv": min(run["sink_headroom_v"] for run in runs) * 1e3,
         "search_runs": choice.evaluations,
     })
 

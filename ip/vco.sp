@@ -1,11 +1,9 @@
-.subckt vco vdd vss en ibias vctrl b2 b1 b0 outp outn
-Xbias vdd vss en ibias nbias tail vco_bias
-Xfilter tail common vss vco_tailfilter
-Xcore vdd vss tankp tankn common vctrl b2 b1 b0 vco_core
-Xbuffer vdd vss nbias tankp tankn outp outn vco_buffer
-Xltank tankp tankn vdd ind_tank
+.include vco_macro.sp
 
-* WIRE LOADS
-XCWt tail vss cparasitic c=15f $ tail route to the filter, estimated
-XCWb nbias vss cparasitic c=10f $ nbias route to the buffer, estimated
+.subckt vco vdd vss en ibias vctrl b2 b1 b0 outp outn
+Xmacro vdd vss en ibias vctrl b2 b1 b0 outp outn tankp tankn tail common vco_macro
+
+* INDUCTORS
+Xltank tankp tankn vdd ind_tank
+Xltail tail common ind_tail l=3n $ resonates the common node near 2f0
 .ends vco

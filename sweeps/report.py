@@ -7,12 +7,13 @@ import numpy as np
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$", re.M)
 
 # LIMITS
-# The specification's rows that the osc and tune benches print, with the figure each judges
+# The specification's rows that the osc and tune benches print, with the figure each judges. The headroom rows are
+# judged on the startup bench in CI, and the tune bench prints the same figures over 0.2 to 1.0 V.
 ROWS = [("function_corners", "osc", "f_ghz", 2.25, 2.65), ("band_low", "tune", "f_low_ghz", None, 2.400),
         ("band_high", "tune", "f_high_ghz", 2.4835, None), ("kvco", "tune", "kvco_max_mhz_v", None, 300),
         ("tank_amplitude", "tune", "tank_amp_v", 0.4, None), ("buffer_amplitude", "tune", "buf_amp_v", 0.2, None),
-        ("band_low_guard", "tune", "low_margin_mhz", 5, None), ("tail_headroom", "osc", "tail_headroom_mv", 80, None),
-        ("sink_headroom", "osc", "sink_headroom_mv", 50, None), ("device_stress", "tune", "stress_v", None, 1.65)]
+        ("band_low_guard", "tune", "low_margin_mhz", 5, None), ("tail_headroom", "tune", "tail_headroom_mv", 80, None),
+        ("sink_headroom", "tune", "sink_headroom_mv", 50, None), ("device_stress", "tune", "stress_v", None, 1.65)]
 
 
 class ReportError(Exception):
@@ -112,7 +113,8 @@ def corner_document(build, names, commit):
             " and crossed (wcs or bcs in the name). Frequencies are in GHz, at 0.6 V with the nominal code 3 (osc bench) and at"
             " 0.2 and 1.0 V with the chosen code (tune bench), Kvco in MHz/V,"
             " amplitudes in V peak differential, and the guard in MHz under 2.400 GHz. Tail and sink are the least"
-            " Vds - Vdsat of the tail and its cascode and of the buffer sinks in the osc bench, in mV, against the own"
+            " Vds - Vdsat of the tail and its cascode and of the buffer sinks in the tune bench over 0.2 to 1.0 V, in mV,"
+            " against the own"
             " rows tail_headroom and sink_headroom. Stress is the largest gate-to-channel voltage in the tune bench, in V,"
             " against the own row device_stress.", "", *lines, "",
             "Mismatch", "--------", "",

@@ -33,6 +33,7 @@ rtail tail vss 10k
 rreference ibias vss 8k
 rgate ibias gate 1k
 cgate gate vss 1p
+rcasgate casgate vss 1meg
 ren en vss 1meg
 rnbias nbias vss 10k
 .ends vco_bias
@@ -126,17 +127,17 @@ def bench(tmp_path, monkeypatch):
 def test_tail_noise_of_a_resistor(bench):
     block, held, volts = bench
     expected = 4 * BOLTZMANN * 300.15 / TAIL_OHMS
-    assert pn.bias_noise(3, volts, block, held) == pytest.approx(expected, rel=0.01)
+    assert pn.bias_noise(3, volts, block, held, "xbias.gate") == pytest.approx(expected, rel=0.01)
 
 
 def test_tail_noise_fails_on_a_gate_off_its_point(bench):
     block, held, volts = bench
     with pytest.raises(MeasureError, match="tail gate settled"):
-        pn.bias_noise(3, {**volts, "xbias.gate": GATE_VOLTS + 0.05}, block, held)
+        pn.bias_noise(3, {**volts, "xbias.gate": GATE_VOLTS + 0.05}, block, held, "xbias.gate")
 
 
 def test_tail_noise_fails_without_a_held_voltage(bench):
     block, held, volts = bench
     del volts["tankp"]
     with pytest.raises(rig.SimulationError, match="no operating-point voltage for tankp"):
-        pn.bias_noise(3, volts, block, held)
+        pn.bias_noise(3, volts, block, held, "xbias.gate")

@@ -200,9 +200,50 @@ X7 vctrl tankp vctrl vss sg13_lv_nmos w=68u l=0.5u ng=16
 """
 
 
+# BLOCKS EXTRACTED FLAT
+# The bias, tail filter and buffer as Magic writes them: renumbered fingers, labelled nets kept, unlabelled ones named by place,
+# and long lines continued.
+BLOCKS_FLAT = """* vco_bias, vco_tailfilter and vco_buffer, extracted by Magic
+.subckt vco_bias vdd vss en ibias nbias tail
+X0 refmid ibias refsource vss sg13_lv_nmos w=7.5u l=0.3u
+X1 refsource ibias refmid vss sg13_lv_nmos w=7.5u l=0.3u
+X2 ibias gate vss rppd w=0.5u l=400u
+X3 gate vss cap_cmim w=70u l=70u
+X4 tail casgate tailmid vss sg13_lv_nmos w=7.5u l=0.2u
++ ad=1.425p pd=7.88u as=1.425p ps=7.88u
+X5 tailmid casgate tail vss sg13_lv_nmos w=7.5u l=0.2u
+X6 tailmid gate tailsource vss sg13_lv_nmos w=7.5u l=0.3u
+X7 tailsource gate tailmid vss sg13_lv_nmos w=7.5u l=0.3u
+X8 tailsource en vss vss sg13_lv_nmos w=1.5u l=0.13u
+X9 vcas casgate vss rppd w=0.5u l=400u
+X10 a_n30_200# en vss vss sg13_lv_nmos w=0.5u l=0.13u
+C0 gate vss 1.2e-14
+C1 tail vss 8.1e-15
+.ends vco_bias
+.subckt vco_tailfilter tail common vss
+X0 tail vss cap_cmim w=45u l=45u
+X1 tail vss cap_cmim w=45u l=45u
+X2 tail vss cap_cmim w=45u l=45u
+X3 common vss cap_cmim w=5u l=5u
+C0 tail vss 6.2e-15
+.ends vco_tailfilter
+.subckt vco_buffer vdd vss nbias tankp tankn outp outn
+X0 vdd tankp outp vss sg13_lv_nmos w=5u l=0.13u
+X1 outp tankp vdd vss sg13_lv_nmos w=5u l=0.13u
+X2 outp nbias sinksourcep vss sg13_lv_nmos w=5.5u l=0.13u
+X3 sinksourcep nbias outp vss sg13_lv_nmos w=5.5u l=0.13u
+X4 outn nbias sinksourcen vss sg13_lv_nmos w=5.5u l=0.13u
+X5 sinksourcen nbias outn vss sg13_lv_nmos w=5.5u l=0.13u
+X6 sinksourcep vss vss rppd w=13u l=10u
+X7 sinksourcen vss vss rppd w=13u l=10u
+C0 outp vss 4.9e-15
+.ends vco_buffer
+"""
+
+
 def netlist_cases():
     return {"core_hierarchical.txt": HIERARCHICAL_CORE, "core_flat.txt": FLAT_CORE,
-            "bank_hierarchical.txt": BANK_HIERARCHICAL, "bank_flat.txt": BANK_FLAT}
+            "bank_hierarchical.txt": BANK_HIERARCHICAL, "bank_flat.txt": BANK_FLAT, "blocks_flat.txt": BLOCKS_FLAT}
 
 
 # Every other file in this folder is written here, so rerun this script after a change.
