@@ -101,6 +101,41 @@ bank-unit-ohms:
 	  grep -E '^(switch_ohm|pullup_mohm) = ' build/bank_unit_ohms/$$1.log | sed "s/^/$$1 /" | grep . || exit 1; \
 	done
 
+# Tail noise of the bias block at 1 MHz, against the MIM gate filter of commit e645844 (design notes, gate filter)
+MIM_FILTER = e645844
+CORNER_LIBS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+.PHONY: gate-filter-noise
+gate-filter-noise:
+	rm -rf build/gate_filter_noise && mkdir -p build/gate_filter_noise
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/gate_filter_noise/
+	git show $(MIM_FILTER):ip/vco_bias.sp > build/gate_filter_noise/mim.sp
+	cp ip/vco_bias.sp build/gate_filter_noise/mos.sp
+	for corner in "tt tt typ 1.2 27 50e-6" "ss_cold ss wcs 1.08 -40 45e-6" "ss_hot ss wcs 1.08 85 45e-6" "ff_hot ff bcs 1.32 85 55e-6"; do \
+	  set -- $$corner; \
+	  printf '.lib $(CORNER_LIBS)/cornerMOSlv.lib mos_%s\n.lib $(CORNER_LIBS)/cornerRES.lib res_%s\n.lib $(CORNER_LIBS)/cornerCAP.lib cap_%s\n.param vdd=%s ibias=%s\n.temp %s\n.option reltol=1e-4\n' \
+	    $$2 $$3 $$3 $$4 $$6 $$5 > build/gate_filter_noise/corner.inc; \
+	  for form in mim mos; do \
+	    cp build/gate_filter_noise/$$form.sp build/gate_filter_noise/bias.sp; \
+	    (cd build/gate_filter_noise && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/bias_noise.sp > $$1_$$form.log 2>&1) || exit 1; \
+	    grep -E '^tail_(noise_pa|excess_pct) = ' build/gate_filter_noise/$$1_$$form.log | sed "s/^/$$1 $$form /" | grep . || exit 1; \
+	  done; \
+	  grep -h '^tail_noise_pa = ' build/gate_filter_noise/$$1_mim.log build/gate_filter_noise/$$1_mos.log \
+	    | awk -v corner=$$1 '{ value[NR] = $$3 } END { printf "%s mos_over_mim_db = %.3f\n", corner, 20 * log(value[2] / value[1]) / log(10) }'; \
+	done
+
+# MOS capacitor forms for the gate filter at the CI corners, gate at the filter node's voltage from the gate_filter
+# bench (design notes, gate filter)
+.PHONY: moscap
+moscap:
+	rm -rf build/moscap && mkdir -p build/moscap
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/moscap/
+	for corner in "tt tt 1.2 27 0.377" "ss_cold ss 1.08 -40 0.462" "ss_hot ss 1.08 85 0.392" "ff_hot ff 1.32 85 0.299"; do \
+	  set -- $$corner; \
+	  printf '.lib $(CORNER_LIBS)/cornerMOSlv.lib mos_%s\n.param vdd=%s vgate=%s\n.temp %s\n' $$2 $$3 $$5 $$4 > build/moscap/corner.inc; \
+	  (cd build/moscap && PDK=ihp-sg13g2 ngspice -b $(CURDIR)/benches/moscap.sp > $$1.log 2>&1) || exit 1; \
+	  grep -E '^(density|leak|series)_[a-z0-9_]+ = ' build/moscap/$$1.log | sed "s/^/$$1 /" | grep . || exit 1; \
+	done
+
 # BEHAVIOURAL MODEL
 .PHONY: model
 

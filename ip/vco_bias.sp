@@ -11,25 +11,15 @@ XMcasleg pcas ibias vss vss sg13_lv_nmos w=7.5u l=0.3u ng=1 as=2.55p ad=2.55p ps
 XMcasp pcas pcas vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ long channel, as XMpdiode
 XMcaspo vcas pcas vdd vdd sg13_lv_pmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ same as XMcasp
 XMvb vcas vcas vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u $ narrow, so vcas sits near 0.2 V above the cascode's Vgs
-XRcas vcas casgate vss rppd w=0.5u l=400u b=0 $ 200 kohm, corner near 110 kHz with XCvb, keeps the leg's noise off the cascode at 1 MHz
-XCvb casgate vss cap_cmim w=70u l=70u $ 7.4 pF, holds the cascode gate at enable
+XRcas vcas casgate vss rhigh w=0.5u l=135u b=0 $ 400 kohm, corner near 54 kHz with XCvb, keeps the leg's noise off the cascode at 1 MHz
+XCvb casgate vss cap_cmim w=70u l=70u $ 7.4 pF, holds the cascode gate at enable; MIM, since a MOS gate at 0.7 V leaks tens of mV across XRcas
 
 * GATE FILTER
-XRfilter ibias gate vss rppd w=0.5u l=400u b=0 $ 200 kohm, corner near 7 kHz
-XCfilter1 gate vss cap_cmim w=70u l=70u $ 14 units, 103 pF against the tail's gate charge
-XCfilter2 gate vss cap_cmim w=70u l=70u $ filter unit
-XCfilter3 gate vss cap_cmim w=70u l=70u $ filter unit
-XCfilter4 gate vss cap_cmim w=70u l=70u $ filter unit
-XCfilter5 gate vss cap_cmim w=70u l=70u $ filter unit
-XCfilter6 gate vss cap_cmim w=70u l=70u $ filter unit
-XCfilter7 gate vss cap_cmim w=70u l=70u $ filter unit
-XCfilter8 gate vss cap_cmim w=70u l=70u $ filter unit
-XCfilter9 gate vss cap_cmim w=70u l=70u $ filter unit
-XCfilter10 gate vss cap_cmim w=70u l=70u $ filter unit
-XCfilter11 gate vss cap_cmim w=70u l=70u $ filter unit
-XCfilter12 gate vss cap_cmim w=70u l=70u $ filter unit
-XCfilter13 gate vss cap_cmim w=70u l=70u $ filter unit
-XCfilter14 gate vss cap_cmim w=70u l=70u $ filter unit
+* A thin-oxide MOS capacitor on the gate node, since the MIM array would take three times the core's area.
+* Its gate current flows through XRfilter and lowers the tail's gate by (Jg/C)*RC whatever the area, so RC is held
+* near 4 us for 1.6 mV at ff_hot, and C is made large so that XRfilter's own noise at 1 MHz stays near the MIM array's.
+XRfilter ibias gate vss rppd w=0.5u l=24u b=0 $ 12 kohm, corner near 40 kHz with XMfilter
+XMfilter vss gate vss vss sg13_lv_nmos w=6400u l=5u ng=320 as=1222p ad=1216p ps=6562.2u pd=6521.6u $ 350 pF at 11 fF/um2; 5 um keeps the channel's series resistance near 0.8 ohm
 
 * The tail's channel and overlaps take about 0.21 pC from the filter when en rises.
 * XCcomp gives back a similar charge from a buffered copy of en, so the gate dips by little, and XCcascomp does
