@@ -1,9 +1,8 @@
 import hashlib
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from brisktank.waves import MeasureError
+from brisktank.waves import MeasureError, assignments
 
 # Every source the model bench's runs depend on, relative to the project's root
 PATTERNS = ("ip/*.sp", "layout/*.tcl", "layout/resistor_layers.py", "model/vco.va")
@@ -45,20 +44,9 @@ def write_record(path, record, comment):
 
 def read_record(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from None
-
     combined = None
     files = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        line = line.strip()
-        if not line or line.startswith("#"):
-            continue
-        found = re.fullmatch(r"(\S+) = ([0-9a-f]{64})", line)
-        if not found:
-            raise MeasureError(f"{path}:{number}: not a 'path = SHA-256' line")
+    for number, found in assignments(path, r"(\S+) = ([0-9a-f]{64})", "path = SHA-256"):
         name, value = found[1], found[2]
         if name == "combined":
             if combined is not None:

@@ -1,11 +1,10 @@
 import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from brisktank.waves import MeasureError
+from brisktank.waves import MeasureError, assignments
 
 INDUCTANCE = 2e-9  # H, the tank's differential inductor
 HOLD_OUT = 0.6  # V
@@ -107,19 +106,8 @@ def write_parameters(path, parameters, comment=None):
 
 def read_parameters(path):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except (OSError, UnicodeDecodeError) as error:
-        raise MeasureError(f"{path}: cannot read ({error})") from None
-
     parameters = {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        line = line.strip()
-        if not line or line.startswith("#"):
-            continue
-        found = re.fullmatch(r"(\w+)\s*=\s*(\S+)", line)
-        if not found:
-            raise MeasureError(f"{path}:{number}: not a 'name = value' line")
+    for number, found in assignments(path, r"(\w+)\s*=\s*(\S+)", "name = value"):
         name, value = found[1], found[2]
         if name not in NAMES:
             raise MeasureError(f"{path}:{number}: unknown parameter {name}")

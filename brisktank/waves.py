@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -15,12 +16,31 @@ def _is_number(text):
     return True
 
 
-def read_table(path):
-    path = Path(path)
+def read_text(path):
     try:
-        text = path.read_text()
+        return Path(path).read_text()
     except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"{path}: cannot read ({error})") from None
+
+
+def assignments(path, pattern, form):
+    """Line number and match of every line of a settings file that is not blank or a '#' comment.
+
+    Each such line must match pattern whole, or the file is refused, naming the line and the form it should take.
+    """
+    for number, line in enumerate(read_text(path).splitlines(), start=1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        found = re.fullmatch(pattern, line)
+        if not found:
+            raise MeasureError(f"{path}:{number}: not a '{form}' line")
+        yield number, found
+
+
+def read_table(path):
+    path = Path(path)
+    text = read_text(path)
     if not text.strip():
         raise MeasureError(f"{path}: empty file")
 
