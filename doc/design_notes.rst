@@ -350,6 +350,12 @@ Every command-bench run reads ngspice's initial solution as it is printed, or an
 The plain decks run an op first and check a named list of nets (every net of the bias block, the buffer and the top cell, and the core's resistor-fed nets) in the same way.
 The initial solution of sample 13 is kept as a test case, and a run of a resistor on a 5 V source stops at its start point in pytest.
 
+The command benches now reach these nets through ``brisktank.rig.block_net``, which names them in the schematic or the flat extracted form.
+The plain decks set a ``.nodeset`` only on ibias and on the core's flat nets, and check only the nets of vco and vco_macro, because the inner nets of a block that will be drawn need not keep their names.
+The recorded false start had ibias at -3.38 V, which that check still catches.
+With the MOS gate filter the tail's gate node also has a DC path, the capacitor's gate current.
+``signoff sim signoff/vco.toml osc --corner tt --samples 20 --seed 7`` on commit dd42626 ran all 20 samples, with the tail's gate starting at 0.375 to 0.381 V and sample 13 at 0.378 V, and no nodeset on that node.
+
 Records longer than their figures
 ---------------------------------
 CI took 26.6 minutes and 162 core-minutes of user time on commit ed204af, before the model bench existed.
@@ -413,3 +419,302 @@ Earlier runs had worked only because their folders had no capitals.
 The deck now names the compiled logic and the model relative to its run folder, ngspice's output is line buffered, and a run is also stopped at vvp's message that it can't open its input.
 ``tests/test_bandsel.py`` runs a case in a folder with capitals, and a copy of the bench with a wrong logic name failed all 23 runs in under a second.
 
+Gate filter too large in MIM
+----------------------------
+The tail's gate filter was 200 kohm of rppd into 14 units of cap_cmim, 103 pF and 0.069 mm² on its own, three times the drawn core.
+It is now a thin-oxide capacitor, XMfilter (sg13_lv_nmos, 6400 um / 5 um in 320 fingers, channel, source and bulk on vss), behind 12 kohm of rppd.
+The node sits one tail Vgs above vss (0.30 V at ff_hot to 0.46 V at ss_cold), and the long channel has a lower threshold, so the capacitor is inverted at every corner.
+
+Its gate current is the catch.
+The current flows through the filter resistor and lowers the tail's gate by (Jg/C″)·R·C, whatever the capacitor's area.
+``make moscap`` on commit 58b58ab gives Jg/C″ at the node's voltage of 130 V/s at tt and 416 V/s at ff_hot for a 5 um channel, so the MIM array's 20.6 us behind its 200 kohm would have left the gate 2.7 mV low at tt and 8.6 mV low at ff_hot, about 11 % of tail current there.
+We weighed three ways out:
+
+- The reference's gate on the filtered node, so that the drop lies inside the reference's loop. The ibias node is a high impedance behind a cascode, so the loop would have two poles, the filter's and that node's, and would need compensation and a stability row of its own, while the drop across the resistor stays as it is.
+- Part of the capacitance left in MIM. Only the MOS part leaks, but by the two expressions above a unit of MOS area still buys about 3.6 times the noise reduction of a unit of MIM area at a fixed drop (its density over twice MIM's), so every mix comes out larger than MOS alone.
+- A smaller RC with the capacitor made larger. The drop sets RC near 4 us at ff_hot, and the resistor's noise current 4kT/R into C then needs C·RC near that of the MIM array, so C goes up as RC comes down.
+
+We took the third.
+12 kohm into 350 pF (about 340 pF at the node's voltage) is 4.1 us, and the gate_filter bench gives a drop of 0.55 mV at tt and 1.58 mV at ff_hot in the CI run of commit 0f3c876 (own row gate_filter_drop, at most 2 mV).
+Over the specification's whole range (the gate_filter bench on the 40 corners of ``sweeps/range.toml``, commit dd42626) the drop is at most 1.68 mV, at ff MOS, 1.08 V, 85 C and slow passives, and the node's capacitance at least 2.86 times the MIM array's.
+The capacitor takes about 0.032 mm² of gate, so the tail filter's bypass and the cascode's MIM can sit over it on the top metals.
+
+The corner near 40 kHz passes more of the reference's noise than the old 7.7 kHz, and the cascode's gate, the other large source in the bias block, was quietened to make room.
+XRcas went from 200 kohm of rppd to 400 kohm of rhigh on the same 7.4 pF of MIM, and the cascode's gate stays MIM, because a MOS capacitor at its 0.68 to 0.79 V leaks 20 to 130 pA/um², which behind XRcas left the cascode's gate 44 mV low at ff_hot in a trial with 30 pF (exploratory).
+``make gate-filter-noise`` runs .noise of the bias block alone, tail drain held at 0.65 V, for the block of commit e645844 (MIM) and the current one, here on commit 58b58ab:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - MIM array, pA/√Hz
+     - MOS capacitor, pA/√Hz
+     - change, dB
+   * - tt
+     - 49.56
+     - 49.80
+     - +0.04
+   * - ss_cold
+     - 43.79
+     - 44.84
+     - +0.21
+   * - ss_hot
+     - 44.19
+     - 45.31
+     - +0.22
+   * - ff_hot
+     - 55.03
+     - 54.09
+     - -0.15
+
+The channel is 5 um.
+A shorter channel lowers the capacitor's series resistance, whose noise the quasi-static .noise does not see, but raises Jg/C″ and the diffusion share of the area.
+``make moscap`` reads that resistance from the kit's non-quasi-static form (rfmode=1) at 10 MHz: 0.56 to 1.08 ohm for 350 pF at 5 um, against 0.13 to 0.21 ohm at 2 um, with Jg/C″ 4 % higher at 2 um.
+At ff_hot 1.08 ohm gives 0.15 nV/√Hz at the gate, against about 0.63 nV/√Hz from the filter resistor, so the pn bench's tail noise leaves out about 5 % of the resistor's share, well under 0.1 dB of the AM-to-PM term.
+
+Tail current over 68 times ibias
+--------------------------------
+The startup bench's enabled run gave the tail 3.9 % over 68 times ibias at tt, 2.2 % at ss_cold, 3.1 % at ss_hot and 7.4 % at ff_hot with the MIM filter (CI run of commit a2d2a28).
+Three parts make it up, the first two from .op of the MIM bias block with its drain held at 0.65 V (exploratory):
+
+- The bench's 1 Mohm across the ibias source adds (vdd - V(ibias))/1 Mohm to the reference, 1.4 % at ss_cold to 1.9 % at ff_hot.
+- The tail's Vds differs from the reference's, which adds 0.5 % at ss_cold to 2.4 % at ff_hot. XMrefcas has its drain on the reference diode's gate, only 63 mV above refmid at ff_hot, so it runs near triode and refmid sits 53 mV under the tail's tailmid, and the tail's cascode drain sits 0.2 to 0.35 V above the reference's, which the cascoded tail's output conductance turns into current (the mirror bench's 2.6 % spread over 0.45 to 1.0 V).
+- In the oscillator the common node's mean and its swing at 2f0 add about 1 % more at ff_hot (7.4 % against 6.3 % at the held drain).
+
+With the MOS capacitor the gate sits 0.2 to 1.6 mV lower, which takes 0.3 to 2 % off, so the gate_filter bench's operating point gives +2.5 % at tt, +1.0 % at ss_cold, +2.0 % at ss_hot and +4.9 % at ff_hot in the CI run of commit 0f3c876, and the startup bench's enabled run +3.0 % at tt, +1.7 % at ss_cold, +2.6 % at ss_hot and +5.3 % at ff_hot.
+Over the whole range the same bench gives +0.5 to +5.8 % (the most at ff MOS, 1.32 V, 85 C and slow passives).
+The excess stays well inside the ±10 % that the bias block's own row will hold.
+
+Extraction form of the bias, buffer and tail filter
+---------------------------------------------------
+Magic writes every MOS finger as a device of its own, with pre_layout=0, and the drawn core went from 66 instances to about 240 that way.
+vco_bias holds 365 fingers and vco_buffer 68, and a MOS gate filter would add 100 to 500 more.
+Before any of them is drawn we timed the osc bench with each block written into ip/ in the forms an extraction could take, because a transient's time grows with the devices it simulates and CI must stay inside 140 core-minutes.
+
+Every run below is on a clone of commit e645844 with the core drawn by ``make layout``, and is ``/usr/bin/time -v signoff sim signoff/vco.toml osc --corner tt --samples 0 --out FOLDER``, run one at a time and twice each.
+The variants are exploratory: ip/vco_bias.sp and ip/vco_buffer.sp were rewritten by a scratch script for each run and are not committed, and they add no wiring capacitance.
+The machine was shared with other jobs (load average 1.2 to 5.7), and the two runs of one variant differ by up to 24 %.
+
+The split form copies build/extracted/vco_core.spice.
+Each ng=N device becomes N devices of ng=1 and w/N with pre_layout=0.
+A strip shared by two fingers gives each of them half its area and half its perimeter (W·0.19 um and W + 0.38 um), and an outer strip goes whole to its finger (W·0.34 um and 2·(W + 0.34 um)), so the sums equal the schematic's as, ad, ps and pd.
+The first finger keeps the schematic name, so that the bench's @n probes of the tail, cascode and sinks still find a device.
+
+Two merged forms were timed.
+The ng form is the schematic line with pre_layout=0 added.
+The m form is one instance of a single finger (w/N, ng=1, m=N, pre_layout=0) with the fingers' mean as, ad, ps and pd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - MOS
+     - All devices
+     - Wall (s)
+     - User (s)
+   * - 1, the tree as it is
+     - 213
+     - 842
+     - 30.5, 31.9
+     - 30.3, 31.9
+   * - 2, bias and buffer in single fingers
+     - 621
+     - 1250
+     - 76.8, 78.6
+     - 76.6, 78.9
+   * - 2, bias alone in fingers
+     - 557
+     - 1186
+     - 62.2, 57.7
+     - 62.3, 57.8
+   * - 2, buffer alone in fingers
+     - 277
+     - 906
+     - 31.2, 30.8
+     - 31.2, 30.8
+   * - 3, both merged, ng form
+     - 213
+     - 842
+     - 30.5, 36.4
+     - 30.3, 36.5
+   * - 3, both merged, m form
+     - 213
+     - 842
+     - 28.8, 29.9
+     - 29.2, 30.2
+   * - 4, fingers, MOS filter of 100 fingers
+     - 721
+     - 1336
+     - 82.0, 101.4
+     - 81.7, 101.6
+   * - 4, fingers, MOS filter of 500 fingers
+     - 1121
+     - 1736
+     - 148.1, 153.9
+     - 148.0, 154.1
+   * - 4, ng form, MOS filter as one instance
+     - 214
+     - 829
+     - 32.6, 26.1
+     - 32.6, 26.5
+   * - 4, m form, MOS filter as one instance (m=100)
+     - 214
+     - 829
+     - 31.9, 31.1
+     - 32.3, 31.4
+   * - 1 with the core's fingers merged in the m form
+     - 67
+     - 696
+     - 11.9, 12.3
+     - 12.0, 12.5
+
+The device counts are of the flattened deck that signoff ran (run.sp and cells.spice in each run folder), with each kit device counted once and every source, inductor element and wiring capacitor included.
+The MOS filter stands in for the 14 MIM filter units (103 pF) of vco_bias, as sg13_lv_nmos with its gate on the filter node and drain, source and bulk on vss, L = 5 um and 25000 um² of gate in 100 fingers of 50 um or 500 fingers of 10 um.
+It is a stand-in for timing only.
+The last row sets ``extracted`` for vco_core in a scratch copy of signoff/vco.toml to build/extracted/vco_core.spice with its 188 fingers merged into 42 m instances and all 481 wiring capacitors kept.
+``signoff run --only lvs,pex`` of a scratch copy of signoff/core.toml with the same key passed on that netlist (66 devices and 9 ports matched, 952.1 fF of wiring).
+
+The startup bench, a command bench with several transients, scales about as osc does.
+``/usr/bin/time -v signoff sim signoff/vco.toml startup --corner tt --samples 0`` took 126.4 s of wall time and 126.6 s of user time on the tree, and 575.5 s and 575.3 s with the bias and buffer in fingers and the MOS filter in 500 fingers, a ratio of 4.5 against 4.9 for osc.
+
+The m form reproduces the fingers in every figure that osc prints, while the ng form does not.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - f0 (GHz)
+     - Tank (V)
+     - Buffer (V)
+     - Supply (mA)
+     - Sink headroom (mV)
+   * - 1, the tree as it is
+     - 2.4500
+     - 0.6796
+     - 0.5118
+     - 4.616
+     - 164.4
+   * - 2, single fingers
+     - 2.4495
+     - 0.6797
+     - 0.4995
+     - 4.619
+     - 173.1
+   * - 3, ng form
+     - 2.4528
+     - 0.6767
+     - 0.5305
+     - 4.608
+     - 151.5
+   * - 3, m form
+     - 2.4495
+     - 0.6797
+     - 0.4995
+     - 4.619
+     - 173.1
+
+The CI run of commit e645844 took 15.6 minutes and 72 core-minutes of user time, most of it transistor benches of the whole oscillator.
+We scale it by each form's ratio of osc user time to the tree's (mean of the two runs).
+The second estimate keeps about 15 core-minutes unscaled for the logic benches, the flow, pytest, the layout and the core's DRC and LVS, which is a guess and was not measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Extraction of vco_bias and vco_buffer
+     - osc ratio
+     - CI, all scaled (core-min)
+     - CI, 15 fixed (core-min)
+   * - schematics, as today
+     - 1.00
+     - 72
+     - 72
+   * - both in single fingers
+     - 2.50
+     - 180
+     - 157
+   * - bias in fingers, buffer merged
+     - 1.93
+     - 139
+     - 125
+   * - bias merged, buffer in fingers
+     - 1.00
+     - 72
+     - 72
+   * - both merged, m form
+     - 0.95
+     - 69
+     - 69
+   * - single fingers with a MOS filter of 100 fingers
+     - 2.95
+     - 212
+     - 183
+   * - single fingers with a MOS filter of 500 fingers
+     - 4.86
+     - 350
+     - 292
+   * - m form with the MOS filter merged
+     - 1.02
+     - 74
+     - 73
+   * - today's blocks with the core merged in the m form
+     - 0.39
+     - 28
+     - 37
+
+Single fingers in vco_bias alone take CI to the budget, and with the MOS filter well past it.
+With the bias merged, CI stays near 72 core-minutes and leaves about 65 for the configurations still to come: one of kind analog per drawn block and one for the macro.
+The macro's one row simulates the macro's extraction, which holds every finger unless it too is merged, and by the fingered runs above it costs about 1.4 to 2.6 minutes a corner.
+
+We chose per block:
+
+- vco_bias: the project's own extraction (``extracted``), with each device's fingers merged into one instance of a single finger with m set to the finger count and pre_layout=0, Magic's wiring capacitors kept. The MOS filter, whatever its finger count, is merged the same way.
+- vco_buffer: signoff's own extraction. Its 68 fingers cost nothing we could measure (31.0 s against 31.1 s), and the m form would give the same figures.
+- vco_tailfilter: signoff's own extraction. It holds only MIM units, which Magic writes one device a unit, so there is nothing to merge.
+- The ng form with pre_layout=0 must not be used for any block, because it drops the outer fringe of every finger but one.
+
+The core could be merged in the same m form, which cut osc from 31 s to 12 s with f0 0.2 MHz lower (2.44983 against 2.45003 GHz) and the tank 0.4 mV lower, if CI needs room later.
+With the MOS filter in place, the filter node sat 7.0 mV under ibias in the tt osc run (0.03 mV with the MIM filter) and the supply current fell from 4.62 to 4.31 mA, because the gate leakage flows through the 200 kohm filter resistor.
+
+Gate capacitance of a merged device
+-----------------------------------
+The kit divides each device's outer fringe capacitance by ng, so a device written with ng=N keeps the fringe of one finger where the extraction's N fingers carry N of them.
+An exploratory deck on commit e645844 held XMtail (1020 um / 0.3 um, 136 fingers) at its operating point in the tt osc run (gate 0.378 V, drain 0.268 V, source 0.012 V).
+It prints the model's cgg after an .op and takes Cgg from the gate's AC current at 1 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Form of XMtail
+     - cgg after .op (fF)
+     - Cgg from AC (fF)
+   * - 136 single fingers, pre_layout=0, as the extraction writes them
+     - 1123.0
+     - 2121.4
+   * - one instance, ng=136, pre_layout=0
+     - 1123.0
+     - 1716.9
+   * - one instance, ng=136, the kit's default pre_layout=1 (the schematic)
+     - 1231.3
+     - 2085.6
+   * - one finger with m=136, pre_layout=0
+     - 1123.0
+     - 2121.4
+
+Note that the .op's cgg leaves the fringe out, so it shows the ng form as equal to the fingers although the ng form lacks 404 fF (19 %), about 3 fF for each finger beyond the first.
+This is the loss of about 30 fF that the pair half showed in ``make pair-cgg``.
+The m form keeps exactly the fingers' capacitance, and the kit scales its mismatch draw with the whole device's area (m·w·l), as it does for one ng device.
+All four forms carry the same drain current (3.515 mA).
+The MOS filter of 25000 um² gave 265 pF at the filter's 0.378 V and 313 pF at 1.2 V in the same deck.
+
+Benches named the blocks' devices
+---------------------------------
+vco_bias, vco_tailfilter and vco_buffer will be simulated from their extraction, which renumbers devices and may rename inner nets, but the benches probed them by their schematic names.
+The osc deck and the command benches read Vdsat from @n probes of xbias.xmtail, xbias.xmcas and xbuffer.xmsink*, the tail current was read in the inductor inside vco_tailfilter, and the nodesets and start checks named the bias block's inner nets.
+The filter deck built its two copies from the blocks, and once the tail inductor leaves vco_tailfilter its filtered copy would have had no path from tail to common.
+On a scratch copy of the tree with the bypass deleted and that old deck the filter row was met with 42.83 dB at tt, while the mended deck of commit 0825d17 gives -6.64 dB there (both exploratory, on the blocks of commit e645844).
+
+ip/vco_macro.sp now holds the four blocks and their wiring, and vco is vco_macro with ind_tank and ind_tail (exploratory runs on the schematics of commit e645844 gave the same osc, filter, mirror, startup, tune, pn and model figures before and after the change).
+``brisktank.rig.flat_top`` inlines both levels, ``block_net`` names a block's port or inner net in either netlist form, and ``tail_current`` reads the top-level ind_tail.
+Each Vdsat is that of a copy of the schematic's device whose four terminals follow the oscillator's nodes through controlled sources in the same run, which gave the startup bench's headroom to 0.1 uV of the probes at tt.
+osc no longer prints headroom, since it can't be had there without naming the blocks' nets, and tune prints the least tail and sink headroom over Vctrl for the corner record.
+The filter deck places ind_tail in its filtered copy, and its reference copy keeps the tail drain on common with neither inductor nor bypass.

@@ -378,3 +378,65 @@ The rows below are the faults it showed, and the mutant counts are from the benc
      - ``tests/test_bandsel.py`` (a case in a folder with capitals, and a missing logic); the clean-clone CI run of commit a2d2a28 in ``/tmp/tmp.C0RoOWBcCZ``.
 
 A settling wait of one cycle, and a count crossed in binary rather than Gray code, still pass the bench, because the model's plates have no settling and a zero-delay simulation shows no skew. The wait is set from the pull-up's resistance (README, band-select logic), and the flow bounds the Gray bus to one div period.
+
+Review of the release and of the plan for the rest of the macro
+---------------------------------------------------------------
+
+The landed tree at commit e645844 was run on a clean clone and read apart from its design work (E), and the plan for drawing vco_bias, vco_tailfilter and vco_buffer was read against the landed netlists, benches, faults and configurations (M).
+Rows E3, M1, M3 and M4 come before any block is drawn and are mended here, and their covering runs are the CI run of commit 0f3c876 and the runs named in the rows.
+Rows E1, E2, E4, M2 and M5 belong to the drawn blocks, the macro and the datasheet and stay open until those are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E3
+     - The committed model parameters and the logic's cases came from ``make model`` on commit 6293e5f, and no test failed when a circuit or the layout changed under them.
+     - moderate
+     - ``make model`` writes ``tests/cases/model_sources.txt``, a SHA-256 of every ``ip/*.sp``, ``layout/*.tcl``, ``layout/resistor_layers.py`` and ``model/vco.va`` with one combined digest that each ``model_<corner>.txt`` repeats (``brisktank.sources``). It was run again after the gate filter changed.
+     - ``tests/test_model_sources.py``: the committed record against the tree, and copies with an ``ip/`` block edited, a block added or removed, a layout script edited and a garbled record, which must fail and name the file.
+   * - M1
+     - After the netlist change the benches would fail at every corner: flat_top inlined one level of vco, @n probes named xbias.xmtail, xbias.xmcas and xbuffer.xmsink*, the tail current was read in the inductor inside vco_tailfilter, and benches/filter.sp built copies without the tail inductor, so common got no drive. A copy of the tree with the bypass deleted and the old filter deck met the filter row with 42.83 dB.
+     - serious
+     - ip/vco_macro.sp holds the four blocks, vco adds ind_tank and ind_tail. ``brisktank.rig.block_net`` names a block's nets in the schematic or the flat extracted form, Vdsat comes from copies of the schematic's devices driven by the node voltages, the tail current is read at the top-level ind_tail, and the filter deck places the tail inductor in its filtered copy (design note "Benches named the blocks' devices").
+     - every row in CI; ``tests/test_nets.py`` on both forms; ``signoff sim`` at tt on broken scratch copies of the benches of commit 0825d17 with the blocks of commit e645844: bypass deleted, tail_filter -6.64 dB; XMtail's gate on nbias, tail_headroom -120.45 mV and tail_after_enable 89.43 %; XMtail's gate on casgate or vcas, tail_drain_spread 9.63 % and 9.59 %; XMcas's gate on the tail's gate net, 34.18 %, -120.58 mV and 5.35 %.
+   * - M3
+     - Extraction writes one device a finger, and vco_bias and vco_buffer in their 433 single fingers took osc at tt from 26 s to 81 s, which would take CI far past 140 core-minutes.
+     - serious
+     - Timed before drawing (design note "Extraction form of the bias, buffer and tail filter"): vco_bias in fingers alone takes CI to about 140 core-minutes, so it will be signed off on the project's own extraction with its fingers merged as one finger with m set to the count, which keeps the fingers' gate capacitance where ng with pre_layout=0 loses 19 %. vco_buffer and vco_tailfilter keep signoff's extraction.
+     - the osc timings of that note (commit e645844); CI's time in the README.
+   * - M4
+     - A gate leakage of up to 1 % of ibias flows through the filter resistor, and 0.5 uA would lower the tail's gate by 100 mV. A MOS capacitor behind the MIM array's 200 kohm would sit 2.7 mV low at tt and 8.6 mV low at ff_hot, about 11 % of tail current.
+     - serious
+     - The gate filter is 350 pF of sg13_lv_nmos (5 um channel) behind 12 kohm, 4.1 us, with the cascode's gate behind 400 kohm to keep the tail noise within 0.5 dB of the MIM array's (design note "Gate filter too large in MIM").
+     - own rows gate_filter_drop (at most 2 mV) and gate_filter_capacitance (at least the MIM array's) at every corner in CI; ``make gate-filter-noise`` and ``make moscap`` on commit 58b58ab.
+   * - E1
+     - doc/datasheet.md labels the flow's slack and the logic bench's figures as typical.
+     - moderate
+     - Open, with the datasheet of the drawn macro.
+     - None yet.
+   * - E2
+     - The README says no_cover rises when no code covers, while the logic compares at 0.2 V only.
+     - minor
+     - Open, with the datasheet of the drawn macro.
+     - None yet.
+   * - E4
+     - doc/datasheet.md and its plots name commit 09839d6-dirty.
+     - minor
+     - Open, with the datasheet of the drawn macro.
+     - None yet.
+   * - M2
+     - The tail-filter and phase-noise faults patch schematics that the benches stop simulating once their blocks are drawn.
+     - serious
+     - Open until the blocks are drawn. Both patches follow the new netlists meanwhile, and CI still catches both.
+     - the fault checks in CI.
+   * - M5
+     - The inductor sites were sized for 2.43 nH and 3.30 nH, not the models' 2.0 and 3.0 nH.
+     - moderate
+     - Open, with the macro.
+     - None yet.

@@ -4,6 +4,7 @@ brisktank is a 2.4 GHz LC VCO hard macro on IHP SG13G2 for the local oscillator 
 It is an NMOS cross-coupled oscillator whose tail current reaches the pair through a tail filter: a cap_cmim bypass at the tail drain and a 3 nH inductor to the pair's common source, which resonates that node at 2f0, so tail noise near 2f0 is not mixed into phase noise beside the carrier.
 Every transistor is sg13_lv, and both inductors are lumped models outside the drawn core.
 The core (the pair, both varactor sections, the fixed MIM and the band bank) is drawn in Magic, and every bench simulates its extracted netlist; the bias, tail filter and buffer are still schematics with estimated wire loads.
+`vco_macro` holds the four blocks that will make up the hard macro, and `vco` adds the two inductors at its tankp, tankn, tail and common nets.
 
 ```
  vdd ──────────┬───────────────────────────────┐
@@ -19,56 +20,59 @@ The core (the pair, both varactor sections, the fixed MIM and the band bank) is 
                    │                            │
   vco_tailfilter:  tail ── 9.1 pF bypass ── vss │
                    │                            │
-  vco_bias: cascode (RC on its gate) ── tail x68 ── en switch ── RC gate filter ── diode ── ibias 50 uA
+  vco_bias: cascode (RC on its gate) ── tail x68 ── en switch ── gate filter (MOS C) ── diode ── ibias 50 uA
 ```
+
+The tail's gate filter is 12 kohm of rppd into a 350 pF thin-oxide MOS capacitor (sg13_lv_nmos, 6400 um / 5 um, channel on vss), about 0.032 mm² of gate where the former 103 pF of MIM took 0.069 mm².
+Its gate current lowers the tail's gate by 0.2 to 1.6 mV over the corners, held to 2 mV by its own row, and its RC of 4.1 us keeps the tail's noise at 1 MHz within 0.22 dB of the MIM filter's (design notes, gate filter too large in MIM).
 
 The behavioural model in `model/vco.va` is fitted to the transistor runs at each corner and stands in for the oscillator in logic benches.
 
 ## Results
 
-Every figure below is from the `signoff run` of `signoff/vco.toml` inside `.ci/run` on a clean clone of commit a2d2a28 in a `mktemp -d` folder with an empty HOME, whose table is left in `build/signoff/vco/spec/table.md`.
+Every figure below is from the `signoff run` of `signoff/vco.toml` inside `.ci/run` on a clean clone of commit 0f3c876 in a `mktemp -d` folder with an empty HOME, whose table is left in `build/signoff/vco/spec/table.md`.
 Both configurations ended SIGNOFF PASS.
-That CI run took 18.6 minutes on 8 cores and 89 core-minutes of user time (`/usr/bin/time` around `.ci/run`), with the band-select logic's three benches and its planted fault, against 15.8 minutes and 95 core-minutes for commit f98b2dc before the logic and 26.6 minutes and 162 core-minutes for commit ed204af in the review of the drawn core.
-The CI run of commit 09839d6 (19.8 minutes, 96 core-minutes) gave the same tables of both configurations, and `doc/datasheet.md` and its plots were written by `make datasheet` from its folders.
-A clean-clone run of commit 5a8ed01 in a folder with capitals hung in the logic bench and was stopped (design notes, the logic bench lost its logic in a folder with capitals).
+That CI run took 18.5 minutes on 8 cores and 72.7 core-minutes of user time (`/usr/bin/time` around `.ci/run`), while `make corners JOBS=4` ran on the same machine, so the wall time is an upper bound.
+The CI run of commit a2d2a28, before the MOS gate filter and the new netlist levels, took 18.6 minutes and 89 core-minutes, and the design notes give those of commits ed204af and f98b2dc.
+`doc/datasheet.md` and its plots were written by `make datasheet` from the CI run of commit 09839d6, so they still show the MIM gate filter and the tail inductor inside vco_tailfilter.
 vco_core is simulated from its extracted layout in every bench, while vco_bias, vco_tailfilter and vco_buffer are still schematics with estimated wire loads, so signoff labels each row "met on the schematic".
 Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, slow passives, ibias 45 uA), ss_hot (1.08 V, 85 C, slow passives, ibias 45 uA) and ff_hot (1.32 V, 85 C, fast passives, ibias 55 uA).
 Every transistor row is met at all four corners, and the worst value over the corners that the row names is given.
 
 | row | limit | worst | where | bench |
 |---|---|---|---|---|
-| frequency, nominal code 3, 0.6 V, typical | 2.400 to 2.4835 GHz | 2.4502 GHz | tt | osc |
+| frequency, nominal code 3, 0.6 V, typical | 2.400 to 2.4835 GHz | 2.4503 GHz | tt | osc |
 | frequency, nominal code 3, every corner | 2.25 to 2.65 GHz | 2.3996 GHz | ss_hot | osc |
-| frequency over mismatch, 10 samples | 2.400 to 2.4835 GHz | 2.4515 GHz | tt | osc |
+| frequency over mismatch, 10 samples | 2.400 to 2.4835 GHz | 2.4521 GHz | tt | osc |
 | tank amplitude over mismatch, 10 samples | at least 0.4 V | 0.652 V | tt | osc |
-| band low edge, Vctrl 0.2 V, chosen code | at most 2.400 GHz | 2.3878 GHz | ff_hot (code 5) | tune |
-| band high edge, Vctrl 1.0 V, chosen code | at least 2.4835 GHz | 2.4969 GHz | ss_cold (code 2) | tune |
+| band low edge, Vctrl 0.2 V, chosen code | at most 2.400 GHz | 2.3884 GHz | ff_hot (code 5) | tune |
+| band high edge, Vctrl 1.0 V, chosen code | at least 2.4835 GHz | 2.4971 GHz | ss_cold (code 2) | tune |
 | Kvco, 0.1 V steps | at most 300 MHz/V | 262.5 MHz/V | ss_hot | tune |
-| tank amplitude over 0.2 to 1.0 V | at least 0.4 V | 0.467 V | ss_hot | tune |
-| buffer output into 30 fF per side | at least 0.2 V | 0.340 V | ss_hot | tune |
-| start-up to 90 %, from 1 mV | at most 100 ns (stretch 50 ns) | 9.31 ns | ss_cold | startup |
+| tank amplitude over 0.2 to 1.0 V | at least 0.4 V | 0.466 V | ss_hot | tune |
+| buffer output into 30 fF per side | at least 0.2 V | 0.339 V | ss_hot | tune |
+| start-up to 90 %, from 1 mV | at most 100 ns (stretch 50 ns) | 8.93 ns | ss_cold | startup |
 | tail filter attenuation at 2f0, worst of the eight codes | at least 12 dB | 25.07 dB | ff_hot | filter |
 | phase noise at 1 MHz, Leeson estimate (model) | at most -112 dBc/Hz (stretch -118) | -119.4 dBc/Hz | ss_hot | pn |
-| power, bias and buffer included | at most 7.5 mW | 5.55 mW | tt | startup |
-| Verilog-A model against transistors at 0.6 V (model) | at most 1 % | 0.162 % | ss_cold | model |
+| power, bias and buffer included | at most 7.5 mW | 5.51 mW | tt | startup |
+| Verilog-A model against transistors at 0.6 V (model) | at most 1 % | 0.163 % | ss_cold | model |
 | band-select bench around the model, failed checks | 0 | 0 of 92 | RTL | bandsel_sim |
 | band-select outputs unknown after reset, RTL and Yosys netlist | 0 | 0 | RTL | bandsel_reset |
 | band-select routing and DRC violations, stock OpenROAD flow | 0 | 0 | flow | bandsel_flow |
 | band-select setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 2.852 ns (slow), 0.109 ns (fast) | flow | bandsel_flow |
 
-The own rows hold as well: band guard at least 12.2 MHz (limit 5), device stress at most 1.41 V (limit 1.65, at ff_hot), loop gain at least 2.23 (limit 2, at ss_hot), tail shortfall after enable at most 3.3 % (limit 5, at ss_cold), tail headroom at least 95.8 mV (limit 80), tail drain spread at most 2.83 % (limit 5) and sink headroom at least 109.8 mV (limit 50).
+The own rows hold as well: band guard at least 11.6 MHz (limit 5, at ff_hot), device stress at most 1.40 V (limit 1.65, at ff_hot), loop gain at least 2.23 (limit 2, at ss_hot), tail shortfall after enable at most 1.79 % (limit 5, at ss_cold), tail headroom at least 96.1 mV (limit 80), tail drain spread at most 2.83 % (limit 5), sink headroom at least 109.6 mV (limit 50), the gate filter's leakage drop at most 1.58 mV (limit 2, at ff_hot) and its capacitance at least 2.87 times the MIM array's (limit 1, at ss_hot).
 Both stretch rows are met.
 The phase-noise figure is the power sum of the Leeson term with f3 from the impulse sensitivity, the AM-to-PM term and the gate-feed term, and the pn bench prints each term and the pessimistic device-corner bound (-111.9 dBc/Hz at ss_hot).
-The AM-to-PM term takes the tail's noise from a .noise run of the whole bias block, 43.6 to 55.2 pA/√Hz at 1 MHz over the corners.
-The model row compares the model's frequency at 0.6 V, a point left out of its fit, with the transistors', and is met at every corner (0.028 to 0.162 %).
+The AM-to-PM term takes the tail's noise from a .noise run of the whole bias block, 44.7 to 54.2 pA/√Hz at 1 MHz over the corners (43.6 to 55.2 with the MIM filter in the CI run of commit a2d2a28).
+The model row compares the model's frequency at 0.6 V, a point left out of its fit, with the transistors', and is met at every corner (0.031 to 0.163 %).
 The band-select search takes 41.45 µs, or 55.25 µs when code 7 is counted, and the flow's derate reads back as 5 %.
 Four planted faults are caught in the same run:
-- the bypass entered in the wrong unit (tail filter row, -4.56 dB at ff_hot);
-- the tail's gate put on the reference diode, which takes the gate filter out of the tail's noise path (phase-noise row, -107.35 dBc/Hz at ss_cold);
+- the bypass entered in the wrong unit (tail filter row, -4.57 dB at ff_hot);
+- the tail's gate put on the reference diode, which takes the gate filter out of the tail's noise path (phase-noise row, -107.95 dBc/Hz at ss_cold);
 - the logic's compare at 2.400 GHz in place of 2.395 GHz (band-select bench, 10 failed checks);
 - a pair gate on the wrong side of the drawn core (LVS of `signoff/core.toml`).
 
-`signoff run signoff/core.toml` in the same run ended SIGNOFF PASS on the drawn core: zero DRC errors, an LVS match of 66 devices and 9 ports, the planted layout fault caught, and f0 at code 3 from 2.3996 GHz (ss_hot) to 2.4816 GHz (ff_hot).
+`signoff run signoff/core.toml` in the same run ended SIGNOFF PASS on the drawn core: zero DRC errors, an LVS match of 66 devices and 9 ports, the planted layout fault caught, and f0 at code 3 from 2.3996 GHz (ss_hot) to 2.4824 GHz (ff_hot).
 The layout moved code 4 at tt down by 79 MHz, from 2.5181 GHz on the schematic to 2.4392 GHz extracted, so the fixed MIM was first trimmed from 20.85 um to 19.7 um square.
 The bank units were then made larger (9 x 9.9 um with an 18 um switch) so that slow MOS with fast passives finds a code, and with a 19.8 um fixed MIM the search picks code 3 at typical.
 doc/core_layout.rst describes the drawing and its wire resistance.
@@ -93,7 +97,9 @@ The phase node has no operating point, so every transient of the model starts wi
 
 The model bench fits it at each corner from its own transistor runs: the band search, the chosen code at 0.2, 0.4, 0.8 and 1.0 V, and the next code down at 0.2 and 1.0 V for the bank step, eight runs in all.
 The run at 0.6 V is kept out of the fit and serves as the reference for the model row.
-`make model` fits and compiles the model at the four CI corners and writes the parameters into `tests/cases/model_<corner>.txt` through `tests/cases/make_model_cases.py`; those of commit 6293e5f are committed.
+`make model` fits and compiles the model at the four CI corners and writes the parameters into `tests/cases/model_<corner>.txt` through `tests/cases/make_model_cases.py`; those of commit cb172ed are committed.
+It also writes `tests/cases/model_sources.txt`, a SHA-256 of every `ip/*.sp`, `layout/*.tcl`, `layout/resistor_layers.py` and `model/vco.va` and one combined digest that each parameter file repeats (`brisktank.sources`).
+`tests/test_model_sources.py` fails, naming each changed, new or missing file, once the tree no longer matches that record, so `make model` must be run again after any change to a circuit or the layout.
 
 ## Getting started
 
@@ -103,7 +109,7 @@ make typical
 ```
 
 `make typical` draws the core when `build/layout/vco_core.gds` is missing or older than its script, then runs the whole oscillator at typical and prints its frequency, tank and buffer amplitude and supply current.
-On a fresh clone of commit f98b2dc with an empty HOME it printed 2.45003 GHz, 0.680 V and 4.616 mA; the circuits have not changed since.
+On a fresh clone of commit 0f3c876 with an empty HOME it printed 2.45032 GHz, 0.675 V and 4.588 mA.
 `make test` is what CI runs: pytest, `make layout`, then `signoff run` of `signoff/vco.toml` and of `signoff/core.toml`.
 `make model datasheet` fits the model at the four CI corners, then runs `signoff run` of both configurations where their tables are missing and writes `doc/datasheet.md` with its plots (matplotlib is installed from PyPI if missing).
 On a fresh clone of commit 3c403d5 with an empty HOME it took 21.2 minutes and 103 core-minutes with `JOBS=4`, both runs ended SIGNOFF PASS, the fitted parameters in `tests/cases` came out the same as those committed, and the datasheet differed from the committed one only in the commit it names.
@@ -123,6 +129,8 @@ Only the last line of `signoff run`, SIGNOFF PASS, is signed off; SIGNOFF OPEN m
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` of both configurations (`brisktank/datasheet.py`), running either first where its table is missing |
 | `make bank-unit-ohms` | the bank switch's on-resistance and the plate pull-up's resistance at the CI corners (`benches/bank_unit_ohms.sp`) |
 | `make pair-cgg` | the gate capacitance of one pair half in four forms (`benches/pair_cgg.sp`, design notes, layout moved the band) |
+| `make moscap` | density, gate current and non-quasi-static series resistance of the gate filter's MOS capacitor at 5, 2 and 1 um channels, at the CI corners (`benches/moscap.sp`) |
+| `make gate-filter-noise` | tail noise at 1 MHz of the bias block against that of commit e645844 with its MIM gate filter, at the CI corners (`benches/bias_noise.sp`) |
 | `make cases` | writes the pytest inputs in `tests/cases` |
 
 `JOBS` sets how many runs a sweep starts at once (4 unless given).
@@ -265,12 +273,12 @@ Timing is judged in one OpenROAD session per corner, with only that corner's Lib
 
 | folder | contents |
 |---|---|
-| ip/ | one block a file: vco_bias, vco_pair, vco_tank, vco_tailfilter, vco_buffer, vco_core, vco and the inductor models |
+| ip/ | one block a file: vco_bias, vco_pair, vco_tank, vco_tailfilter, vco_buffer, vco_core, vco_macro, vco and the inductor models |
 | layout/ | `vco_core.tcl` (the drawn core), the resistor-layer fix-up, the own rule script, the branch and symmetry figures, the extracted-capacitance sums and the PNG plot |
 | rtl/ | `vco_bandsel.sv`, the band-select logic |
 | flow/ | `bandsel/`, the band-select logic's design configuration for the stock OpenROAD flow |
-| benches/ | the plain ngspice decks osc, filter and mirror, the pair's gate-capacitance deck and the logic's reset testbench |
-| brisktank/ | measurement code, the model fit, the datasheet generator and the command benches tune, startup, pn, model, bandsel, bandsel_reset and bandsel_flow |
+| benches/ | the plain ngspice decks osc, filter and mirror, the hand-run decks of the pair's gate capacitance, the bank unit, the MOS capacitor and the bias block's noise, and the logic's reset testbench |
+| brisktank/ | measurement code, the model fit and its source record, the datasheet generator and the command benches tune, startup, pn, gate_filter, model, bandsel, bandsel_reset and bandsel_flow |
 | model/ | `vco.va`, the behavioural model |
 | signoff/ | `vco.toml` (the oscillator on the extracted core), `core.toml` (the drawn core), the locked limits and the open items |
 | sweeps/ | the whole-range corner list (`range.toml`, written by `make_range.py`) and the report that writes `doc/corners.rst` and the current plot |
