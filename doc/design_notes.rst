@@ -718,3 +718,12 @@ ip/vco_macro.sp now holds the four blocks and their wiring, and vco is vco_macro
 Each Vdsat is that of a copy of the schematic's device whose four terminals follow the oscillator's nodes through controlled sources in the same run, which gave the startup bench's headroom to 0.1 uV of the probes at tt.
 osc no longer prints headroom, since it can't be had there without naming the blocks' nets, and tune prints the least tail and sink headroom over Vctrl for the corner record.
 The filter deck places ind_tail in its filtered copy, and its reference copy keeps the tail drain on common with neither inductor nor bypass.
+
+Sink headroom at cold, low supply and fast passives
+----------------------------------------------------
+The corner record took the buffer sinks' headroom from the osc bench, at the nominal code 3 and Vctrl 0.6 V, and found at least 71.5 mV over the whole range (commit 045e59e).
+Since commit 0825d17 it takes the least over the tune bench's runs, in the chosen code from 0.2 to 1.0 V, and ``make corners`` on commit cb172ed finds 38.2, 36.4, 46.2 and 25.3 mV against the own row's 50 mV at -40 C, 1.08 V and fast passives in tt, ss, ff and sf MOS.
+In the sf case the sinks keep 25.3 mV at 0.2 V in code 7 and 57.5 mV at 0.6 V, and 42.7 mV at 0.2 V in code 3, so the trough deepens at low Vctrl and not with the amplitude (the tank is 0.88 V at 0.2 V and 0.94 V at 0.6 V in code 7). We have not yet found the mechanism.
+The CI corners do not reach it (109.6 mV at ss_cold in the CI run of commit 0f3c876), and the buffer output at those four corners is at least 0.549 V against 0.2 V.
+It is not mended and stands in ``signoff/pending``.
+The amplitude calibration holds the tank near 0.65 V and budgets the sinks for 0.80 V of tank (a capacitive input divider or a longer sink), which is where we will mend it.

@@ -77,9 +77,10 @@ The layout moved code 4 at tt down by 79 MHz, from 2.5181 GHz on the schematic t
 The bank units were then made larger (9 x 9.9 um with an 18 um switch) so that slow MOS with fast passives finds a code, and with a 19.8 um fixed MIM the search picks code 3 at typical.
 doc/core_layout.rst describes the drawing and its wire resistance.
 
-Outside CI, `make corners` (doc/corners.rst, commit 045e59e, whose circuits, layout and osc and tune benches are those of the current tree) finds every row met over the whole range, with a band guard of at least 5.08 MHz, at least 13.4 MHz over 2.4835 GHz at 1.0 V, Kvco at most 277.0 MHz/V and device stress at most 1.597 V against 1.65 V.
-Stress was over 1.65 V at 1.32 V and -40 C until that commit, which put the bank pull-ups on vbias and the tail at 68 times ibias (design notes, device stress).
-Only the drawn core's own bank-unit cut budget stands open in `signoff/pending` (11.2 % against 10 % at ss_hot with high-corner cuts, from `make layout` and `make bank-unit-ohms`); it is a budget of the drawn core, not a row of the specification.
+Outside CI, `make corners JOBS=4` on commit cb172ed (doc/corners.rst, the circuits, layout and benches of the current tree) took 54.5 minutes and 198 core-minutes beside the CI run above.
+Every row of the specification is met over the whole range, with a band guard of at least 5.10 MHz, at least 13.6 MHz over 2.4835 GHz at 1.0 V, Kvco at most 277.6 MHz/V, a tank of at least 0.462 V and device stress at most 1.592 V against 1.65 V.
+The own row sink_headroom is missed at -40 C, 1.08 V and fast passives in tt, ss, ff and sf MOS (25.3 to 46.2 mV against 50 mV, least at Vctrl 0.2 V in the chosen code), which the record now measures in the tune bench over 0.2 to 1.0 V where the earlier records took the osc bench's nominal code and 0.6 V (design notes, sink headroom at cold, low supply and fast passives).
+`signoff/pending` lists those corners and the drawn core's own bank-unit cut budget (11.2 % against 10 % at ss_hot with high-corner cuts, from `make layout` and `make bank-unit-ohms`), and neither is a row of the specification.
 
 ## Behavioural model
 
