@@ -4,6 +4,7 @@ Design review
 The plan was reviewed before any circuit work, and a second reading of the plan and the specification found three more cases later (R and S).
 The landed first cut was then run at corners outside CI and its drawn-core plan was read again (H), and the work on the corners and the drawn core found more (C).
 The landed drawn core was then run and read again (D), and the band-select logic was read and run apart from its design work (L).
+The release at commit e645844 was then run and read again (E), and the plan for drawing the rest of the macro was read against the landed tree (M).
 Each finding below holds its failing case, its severity, what we changed, and the run or test that now covers it.
 Runs named "CI" are the ``signoff run`` of ``signoff/vco.toml`` and ``signoff/core.toml`` inside ``.ci/run`` on a clean clone of commit dfc1dfe (28.3 minutes), and for rows K2 and T1 to T7 those of commit 8f6bc94 (22.7 minutes), the first with the own row device_stress, for rows D1, D4, D5 and D8 those of commit f98b2dc (15.8 minutes), for rows D2, D3, D6, D7, D9 and L1 to L7 those of commit 09839d6 (19.8 minutes, both configurations SIGNOFF PASS), and for row L8 those of commit a2d2a28 (18.6 minutes, SIGNOFF PASS, in a folder with capitals, with the same tables).
 No limit was eased for any of them.
