@@ -130,22 +130,17 @@ def test_levels_fail(tmp_path, monkeypatch, top, macro, message):
 # NETS OF THE OTHER BLOCKS
 # The helper serves the schematics and the blocks extracted flat alike.
 
+# Inner nets keep the block's instance as prefix, and ports become the top-level nets they are wired to.
+NAMED = [("vco_bias", "gate", "xbias.gate"), ("vco_bias", "casgate", "xbias.casgate"),
+         ("vco_bias", "tailmid", "xbias.tailmid"), ("vco_buffer", "sinksourcen", "xbuffer.sinksourcen"),
+         ("vco_bias", "tail", "tail"), ("vco_bias", "vss", "0"), ("vco_buffer", "outp", "outp"),
+         ("vco_tailfilter", "common", "common")]
+
+
 @pytest.mark.parametrize("text", [SCHEMATICS, BLOCKS_FLAT], ids=["schematic", "extracted"])
 def test_block_nets_in_either_form(netlist, text):
     netlist(text)
-    assert block_net("vco_bias", "gate") == "xbias.gate"
-    assert block_net("vco_bias", "casgate") == "xbias.casgate"
-    assert block_net("vco_bias", "tailmid") == "xbias.tailmid"
-    assert block_net("vco_buffer", "sinksourcen") == "xbuffer.sinksourcen"
-
-
-@pytest.mark.parametrize("text", [SCHEMATICS, BLOCKS_FLAT], ids=["schematic", "extracted"])
-def test_block_ports_are_top_nets(netlist, text):
-    netlist(text)
-    assert block_net("vco_bias", "tail") == "tail"
-    assert block_net("vco_bias", "vss") == "0"
-    assert block_net("vco_buffer", "outp") == "outp"
-    assert block_net("vco_tailfilter", "common") == "common"
+    assert [block_net(cell, net) for cell, net, _ in NAMED] == [name for _, _, name in NAMED]
 
 
 def test_unlabelled_net_of_an_extracted_block_fails(netlist):

@@ -24,7 +24,8 @@ The core (the pair, both varactor sections, the fixed MIM and the band bank) is 
 ```
 
 The tail's gate filter is 12 kohm of rppd into a 350 pF thin-oxide MOS capacitor (sg13_lv_nmos, 6400 um / 5 um, channel on vss), about 0.032 mm² of gate where the former 103 pF of MIM took 0.069 mm².
-Its gate current lowers the tail's gate by 0.2 to 1.6 mV over the corners, held to 2 mV by its own row, and its RC of 4.1 us keeps the tail's noise at 1 MHz within 0.22 dB of the MIM filter's (design notes, gate filter too large in MIM).
+Its gate current lowers the tail's gate by 0.2 to 1.6 mV over the CI corners (gate_filter bench in the CI run of commit 0f3c876, bias block as schematic), held to 2 mV by its own row.
+Its RC of 4.1 us keeps the tail's noise at 1 MHz within 0.22 dB of the MIM filter's (`make gate-filter-noise` on commit 58b58ab, schematics; design notes, gate filter too large in MIM).
 
 The behavioural model in `model/vco.va` is fitted to the transistor runs at each corner and stands in for the oscillator in logic benches.
 
