@@ -42,12 +42,16 @@ PN_FIGURES = ("code", "f0_ghz", "tank_amp_v", "q_tank", "rp_ohm", "noise_factor"
               "l_ampm_dbc", "l_bias_dbc", "l_1mhz_dbc", "l_device_corner_dbc")
 
 # PINS
+# The start-up row counts from en with the reference and the gate filter (12 kohm into 350 pF) already charged
+CHARGED_BIAS = ("The start-up figure assumes that ibias has flowed for several time constants of the 4.1 us gate filter "
+                "before en rises. With en raised at power-up, the tank reaches its amplitude only once the gate filter "
+                "has charged, microseconds later.")
 # Direction, range and function of each port of the top cell; vdd and ibias take their range from the corners
 PINS = {
     "vdd": ("supply", None, "supply of every block"),
     "vss": ("supply", "0 V", "ground and substrate"),
     "en": ("input", "CMOS", "high switches the tail and buffer currents on, while the reference and its gate filter "
-                            "stay charged as long as ibias flows"),
+                            f"stay charged as long as ibias flows. {CHARGED_BIAS}"),
     "ibias": ("input", None, "reference current into the IP, sunk by a diode NMOS"),
     "vctrl": ("input", "0.2 to 1.0 V", "tuning voltage"),
     "b2": ("input", "CMOS, static", "band code, most significant bit, 1 adds capacitance"),
@@ -56,6 +60,8 @@ PINS = {
     "outp": ("output", "at least 0.2 V peak differential", "buffered LO into 30 fF"),
     "outn": ("output", "at least 0.2 V peak differential", "buffered LO into 30 fF"),
 }
+# Words that follow a row's conditions from the limits where the figure holds only under them
+CONDITIONS = {"startup": CHARGED_BIAS}
 
 # CORNER RECORD
 # Columns of the whole-range table with their unit and the end that is worst
@@ -760,6 +766,8 @@ def rows_table(config, found):
     rows = []
     for name, row in config.rows.items():
         about = re.sub(r"\s*\((transistors|model)\)\s*$", "", row.get("about", name))
+        if name in CONDITIONS:
+            about = f"{about}. {CONDITIONS[name]}"
         result = found[name]
         if isinstance(result, Summary):
             figures = [f"{result.least.text} ({result.least.where})", result.typical,

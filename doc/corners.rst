@@ -6,7 +6,7 @@ Written by ``sweeps/report.py`` from ``make corners`` on commit cb172ed, on the 
 Whole range
 -----------
 
-Every process corner at 1.08 and 1.32 V and at -40 and 85 C, with the passives on the corner's own side and crossed (wcs or bcs in the name). Frequencies are in GHz, at 0.6 V with the nominal code 3 (osc bench) and at 0.2 and 1.0 V with the chosen code (tune bench), Kvco in MHz/V, amplitudes in V peak differential, and the guard in MHz under 2.400 GHz. Tail and sink are the least Vds - Vdsat of the tail and its cascode and of the buffer sinks in the tune bench over 0.2 to 1.0 V, in mV, against the own rows tail_headroom and sink_headroom. Stress is the largest gate-to-channel voltage in the tune bench, in V, against the own row device_stress.
+Every process corner at 1.08 and 1.32 V and at -40 and 85 C, with the passives on the corner's own side and crossed (wcs or bcs in the name), with ibias at 45 uA for wcs passives and 55 uA for bcs passives; bcs with 45 uA and wcs with 55 uA were not run. Frequencies are in GHz, at 0.6 V with the nominal code 3 (osc bench) and at 0.2 and 1.0 V with the chosen code (tune bench), Kvco in MHz/V, amplitudes in V peak differential, and the guard in MHz under 2.400 GHz. Tail and sink are the least Vds - Vdsat of the tail and its cascode and of the buffer sinks in the tune bench over 0.2 to 1.0 V, in mV, against the own rows tail_headroom and sink_headroom. Stress is the largest gate-to-channel voltage in the tune bench, in V, against the own row device_stress.
 
 ==============  ====  =======  =======  =======  =====  ======  ======  =====  =====  =========  ======
 corner          code  f 0.6 V  f 0.2 V  f 1.0 V  Kvco   tank    buffer  guard  tail   sink       stress

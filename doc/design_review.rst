@@ -385,7 +385,7 @@ Review of the release and of the plan for the rest of the macro
 
 The landed tree at commit e645844 was run on a clean clone and read apart from its design work (E), and the plan for drawing vco_bias, vco_tailfilter and vco_buffer was read against the landed netlists, benches, faults and configurations (M).
 Rows E3, M1, M3 and M4 come before any block is drawn and are mended here, and their covering runs are the CI run of commit 0f3c876 and the runs named in the rows.
-Rows E1, E2, E4, M2 and M5 belong to the drawn blocks, the macro and the datasheet and stay open until those are built.
+Rows E1, E4, M2 and M5 belong to the drawn blocks, the macro and the datasheet and stay open until those are built; row E2 is closed in the README's port table.
 
 .. list-table::
    :header-rows: 1
@@ -424,8 +424,8 @@ Rows E1, E2, E4, M2 and M5 belong to the drawn blocks, the macro and the datashe
    * - E2
      - The README says no_cover rises when no code covers, while the logic compares at 0.2 V only.
      - minor
-     - Open, with the datasheet of the drawn macro.
-     - None yet.
+     - The README's port table gives both causes and says code 7 between 2.395 and 2.400 GHz still covers.
+     - None: wording only.
    * - E4
      - doc/datasheet.md and its plots name commit 09839d6-dirty.
      - minor

@@ -36,7 +36,7 @@ Both configurations ended SIGNOFF PASS.
 That CI run took 18.5 minutes on 8 cores and 72.7 core-minutes of user time (`/usr/bin/time` around `.ci/run`), while `make corners JOBS=4` ran on the same machine.
 The CI run of commit 54657f5 on an otherwise idle machine, which adds only documents and the pending row of the corner record, took 14.9 minutes and 72.2 core-minutes and gave the same tables.
 The CI run of commit a2d2a28, before the MOS gate filter and the new netlist levels, took 18.6 minutes and 89 core-minutes, and the design notes give those of commits ed204af and f98b2dc.
-`doc/datasheet.md` and its plots were written by `make datasheet` from the CI run of commit 09839d6, so they still show the MIM gate filter and the tail inductor inside vco_tailfilter.
+`doc/datasheet.md` and its plots were written by `make datasheet` from the CI run of commit 09839d6, so they still show the MIM gate filter and the tail inductor inside vco_tailfilter; the en pin and the start-up row's conditions carry the words of the current generator.
 vco_core is simulated from its extracted layout in every bench, while vco_bias, vco_tailfilter and vco_buffer are still schematics with estimated wire loads, so signoff labels each row "met on the schematic".
 Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C, slow passives, ibias 45 uA), ss_hot (1.08 V, 85 C, slow passives, ibias 45 uA) and ff_hot (1.32 V, 85 C, fast passives, ibias 55 uA).
 Every transistor row is met at all four corners, and the worst value over the corners that the row names is given.
@@ -80,7 +80,8 @@ The bank units were then made larger (9 x 9.9 um with an 18 um switch) so that s
 doc/core_layout.rst describes the drawing and its wire resistance.
 
 Outside CI, `make corners JOBS=4` on commit cb172ed (doc/corners.rst, the circuits, layout and benches of the current tree) took 54.5 minutes and 198 core-minutes beside the CI run above.
-Every row of the specification is met over the whole range, with a band guard of at least 5.10 MHz, at least 13.6 MHz over 2.4835 GHz at 1.0 V, Kvco at most 277.6 MHz/V, a tank of at least 0.462 V and device stress at most 1.592 V against 1.65 V.
+Every row of the specification is met over the whole range with ibias at 45 uA for wcs passives and 55 uA for bcs passives; bcs with 45 uA and wcs with 55 uA were not run.
+Over those corners the band guard is at least 5.10 MHz, the chosen code reaches at least 13.6 MHz over 2.4835 GHz at 1.0 V, Kvco is at most 277.6 MHz/V, the tank at least 0.462 V and device stress at most 1.592 V against 1.65 V.
 The own row sink_headroom is missed at -40 C, 1.08 V and fast passives in tt, ss, ff and sf MOS (25.3 to 46.2 mV against 50 mV, least at Vctrl 0.2 V in the chosen code), which the record now measures in the tune bench over 0.2 to 1.0 V where the earlier records took the osc bench's nominal code and 0.6 V (design notes, sink headroom at cold, low supply and fast passives).
 `signoff/pending` lists those corners and the drawn core's own bank-unit cut budget (11.2 % against 10 % at ss_hot with high-corner cuts, from `make layout` and `make bank-unit-ohms`), and neither is a row of the specification.
 
@@ -145,7 +146,7 @@ The record before it, of commit 719b278, was made in about two and a half hours 
 | port | direction | range | function |
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | one supply for every block |
-| en | input | CMOS | high switches the tail and buffer currents on; the reference and its gate filter stay charged while ibias flows |
+| en | input | CMOS | high switches the tail and buffer currents on; the reference and its gate filter stay charged while ibias flows. The start-up figure assumes that ibias has flowed for several time constants of the 4.1 us gate filter before en rises. With en raised at power-up, the tank reaches its amplitude only once the gate filter has charged, microseconds later. |
 | ibias | input | 50 uA +-10 %, into the IP | reference current, sunk by a diode NMOS |
 | vctrl | input | 0.2 to 1.0 V | tuning voltage |
 | b2, b1, b0 | input | CMOS, static | band code, binary, 1 adds capacitance |
@@ -183,7 +184,7 @@ Reset is asserted at once and released in each domain through two flip-flops on 
 | div | input | the LO divided by 16, up to about 182 MHz |
 | code[2:0] | output | band code to b2..b0: 0 after reset, the trial code during a search, the result when done |
 | done | output | falls on the third rising edge of clk_ref after start rises, and is high again while code holds its result |
-| no_cover | output | high with done when no code covers, because code 7 still counts above 2.395 GHz or a count fell under 1280 (1.6 GHz), as with a dead LO |
+| no_cover | output | high with done when code 7 still counts above 2.395 GHz at Vctrl 0.2 V, or when a count fell under 1280 (1.6 GHz), as with a dead LO. It does not mean that no code covers, because code 7 between 2.395 and 2.400 GHz still covers the band. |
 
 A search begins in idle when the synchronised start is high and the armed flag is set.
 The flag is set by reset and in idle whenever the synchronised start is low, and it is cleared when a search begins.

@@ -14,7 +14,7 @@ A source-follower buffer drives 30 fF per side.
 |---|---|---|---|
 | `vdd` | supply | 1.08 to 1.32 V | supply of every block |
 | `vss` | supply | 0 V | ground and substrate |
-| `en` | input | CMOS | high switches the tail and buffer currents on, while the reference and its gate filter stay charged as long as ibias flows |
+| `en` | input | CMOS | high switches the tail and buffer currents on, while the reference and its gate filter stay charged as long as ibias flows. The start-up figure assumes that ibias has flowed for several time constants of the 4.1 us gate filter before en rises. With en raised at power-up, the tank reaches its amplitude only once the gate filter has charged, microseconds later. |
 | `ibias` | input | 45 to 55 uA | reference current into the IP, sunk by a diode NMOS |
 | `vctrl` | input | 0.2 to 1.0 V | tuning voltage |
 | `b2` | input | CMOS, static | band code, most significant bit, 1 adds capacitance |
@@ -56,7 +56,7 @@ Rows without figures are open, and are listed under open items.
 | `kvco` | Largest Kvco in 0.1 V steps from 0.2 to 1.0 V in the chosen band code | at most 300 | 229.604 (ss_cold) | 247.117 | 262.538 (ss_hot) | MHz/V | schematic |
 | `tank_amplitude` | Least tank amplitude, peak differential, over Vctrl 0.2 to 1.0 V in the chosen band code | at least 0.4 | 0.467307 (ss_hot) | 0.643695 | 0.757955 (ss_cold) | V | schematic |
 | `buffer_amplitude` | Least buffer output, peak differential into 30 fF per side, over Vctrl 0.2 to 1.0 V in the chosen band code | at least 0.2 | 0.3405 (ss_hot) | 0.490354 | 0.490354 (tt) | V | schematic |
-| `startup` | From enable, 1 mV differential start, to 90 % of final tank amplitude, chosen band code | at most 100 | 9.31095 (ss_cold) | n/a | 9.31095 (ss_cold) | ns | schematic |
+| `startup` | From enable, 1 mV differential start, to 90 % of final tank amplitude, chosen band code. The start-up figure assumes that ibias has flowed for several time constants of the 4.1 us gate filter before en rises. With en raised at power-up, the tank reaches its amplitude only once the gate filter has charged, microseconds later. | at most 100 | 9.31095 (ss_cold) | n/a | 9.31095 (ss_cold) | ns | schematic |
 | `startup_stretch` | Start-up, stretch goal | at most 50 (stretch) | 9.31095 (ss_cold) | n/a | 9.31095 (ss_cold) | ns | schematic |
 | `tail_filter` | Tail-drain current reaching the pair's sources at 2f0, against the same bench without tail inductor and bypass (.ac, transistors) | at least 12 | 25.0736 (ff_hot) | 26.409 | 27.3927 (ss_cold) | dB | schematic |
 | `phase_noise` | Phase noise at 1 MHz offset, Leeson estimate from the transistor runs, chosen band code, Vctrl 0.6 V | at most -112 | -122.194 (ss_cold) | -121.352 | -119.438 (ss_hot) | dBc/Hz | model |
