@@ -35,6 +35,7 @@ Every figure below is from the `signoff run` of `signoff/vco.toml` inside `.ci/r
 Both configurations ended SIGNOFF PASS.
 That CI run took 18.5 minutes on 8 cores and 72.7 core-minutes of user time (`/usr/bin/time` around `.ci/run`), while `make corners JOBS=4` ran on the same machine.
 The CI run of commit 54657f5 on an otherwise idle machine, which adds only documents and the pending row of the corner record, took 14.9 minutes and 72.2 core-minutes and gave the same tables.
+The CI run of commit aa5cdc5, which changes only documents and the datasheet generator's words, took 19.1 minutes and 93.4 core-minutes and gave every worst figure of the table below; why its user time lies 21 core-minutes above that of commit 54657f5 was not found.
 The CI run of commit a2d2a28, before the MOS gate filter and the new netlist levels, took 18.6 minutes and 89 core-minutes, and the design notes give those of commits ed204af and f98b2dc.
 `doc/datasheet.md` and its plots were written by `make datasheet` from the CI run of commit 09839d6, so they still show the MIM gate filter and the tail inductor inside vco_tailfilter; the en pin and the start-up row's conditions carry the words of the current generator.
 vco_core is simulated from its extracted layout in every bench, while vco_bias, vco_tailfilter and vco_buffer are still schematics with estimated wire loads, so signoff labels each row "met on the schematic".
